@@ -1,9 +1,9 @@
 PYTHON ?= python3
 TABLES := build/tables
 
-.PHONY: all tables test signoff mix25 mix5 clean
+.PHONY: all tables layout test signoff mix25 mix5 clean
 
-all: tables
+all: tables layout
 
 tables: $(TABLES)/mix25.table $(TABLES)/mix13.table $(TABLES)/startup.table $(TABLES)/mix5.table
 
@@ -24,7 +24,13 @@ $(TABLES)/startup.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
 	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 1220 --reset-cycles 200 --first-edge 0 --out $@
 
-test: tables
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	@mkdir -p build/layout
+	$(PYTHON) layout/core.py $@
+
+test: tables layout
 	$(PYTHON) -m pytest -q
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 

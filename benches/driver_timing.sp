@@ -16,6 +16,7 @@ vlines vlines 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 rclk clk_source clk 50
 xclock clk clk_local vdd 0 clock_buffer
+cwclk clk_local 0 40f
 
 * code and sign change 2.5 ns after a rising edge: high from edge 3 to edge 5
 vcode code_source 0 pulse(0 {vdd} 8.5n 100p 100p 9.9n 40n)

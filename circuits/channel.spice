@@ -8,6 +8,7 @@ xdecap vdd vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 
 * retiming on one local clock line
 xclock clk clk_local vdd vss clock_buffer
+cwclk clk_local vss 40f ; wire of about 200 um to the 14 flip-flops
 xline0 therm0 clk_local q0 qb0 vdd vss driver
 xline1 therm1 clk_local q1 qb1 vdd vss driver
 xline2 therm2 clk_local q2 qb2 vdd vss driver

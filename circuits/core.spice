@@ -36,38 +36,4 @@ xdummy1 vss vss vss vdd vdd vss slice
 * sign
 xsignlast s s_b sp sn vdd vss driver_sign_last
 xcommutator x inp inn sp sn vss commutator
-
-* wire loads, a row of about 180 um
-cwx x vss 40f
-cwg g vss 40f
-cwp inp vss 15f
-cwn inn vss 15f
-cwsp sp vss 5f
-cwsn sn vss 5f
-cwen0 en0 vss 2f
-cwenb0 enb0 vss 2f
-cwen1 en1 vss 2f
-cwenb1 enb1 vss 2f
-cwen2 en2 vss 2f
-cwenb2 enb2 vss 2f
-cwen3 en3 vss 2f
-cwenb3 enb3 vss 2f
-cwen4 en4 vss 2f
-cwenb4 enb4 vss 2f
-cwen5 en5 vss 2f
-cwenb5 enb5 vss 2f
-cwen6 en6 vss 2f
-cwenb6 enb6 vss 2f
-cwen7 en7 vss 2f
-cwenb7 enb7 vss 2f
-cwen8 en8 vss 2f
-cwenb8 enb8 vss 2f
-cwen9 en9 vss 2f
-cwenb9 enb9 vss 2f
-cwen10 en10 vss 2f
-cwenb10 enb10 vss 2f
-cwen11 en11 vss 2f
-cwenb11 enb11 vss 2f
-cwen12 en12 vss 2f
-cwenb12 enb12 vss 2f
 .ends
