@@ -41,8 +41,8 @@ vxa xa xa_bias 0
 vxb xb xb_bias 0
 
 * two sign lines, inp and inn offset either way from x
-xsigna sign clk_local sa sa_b vdd 0 driver
-xsignb sign clk_local sb sb_b vdd 0 driver
+xsigna sign clk_local sa sa_b vdd 0 driver strength=2
+xsignb sign clk_local sb sb_b vdd 0 driver strength=2
 xsignlasta sa sa_b spa sna vdd 0 driver_sign_last
 xsignlastb sb sb_b spb snb vdd 0 driver_sign_last
 xcomma xca inpa inna spa sna 0 commutator
@@ -77,14 +77,14 @@ cwsa sa 0 10f
 cwsab sa_b 0 10f
 cwsb sb 0 10f
 cwsbb sb_b 0 10f
-cwena ena 0 2f
-cwenab ena_b 0 2f
-cwenb enb 0 2f
-cwenbb enb_b 0 2f
-cwspa spa 0 5f
-cwsna sna 0 5f
-cwspb spb 0 5f
-cwsnb snb 0 5f
+cwena ena 0 9f
+cwenab ena_b 0 9f
+cwenb enb 0 9f
+cwenbb enb_b 0 9f
+cwspa spa 0 14f
+cwsna sna 0 12f
+cwspb spb 0 14f
+cwsnb snb 0 12f
 
 .control
 set num_threads=1

@@ -39,10 +39,13 @@ xbuf11 a11 0 0 vlines vlines therm11 sky130_fd_sc_hd__buf_2
 xbuf12 a12 0 0 vlines vlines therm12 sky130_fd_sc_hd__buf_2
 xbufsign asign 0 0 vlines vlines sign sky130_fd_sc_hd__buf_2
 
+* reset, from the bench's reset_source
+xbufreset reset_source 0 0 vlines vlines rst_n sky130_fd_sc_hd__buf_2
+
 * newton starts near the answer, so the operating point needs no stepping
 .nodeset v(xdut.xbaseband.xota.d1)=0.8 v(xdut.xbaseband.xota.d2)=0.8 v(xdut.xbaseband.xota.cmc)=0.8
 .nodeset v(bbp)=0.9 v(bbn)=0.9 v(xdut.inp)=0.9 v(xdut.inn)=0.9
 
-xdut rf bbp bbn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 sign clk iref vdd 0 channel
+xdut rf bbp bbn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 sign clk rst_n iref vdd 0 channel
 cloadp bbp 0 2p
 cloadn bbn 0 2p

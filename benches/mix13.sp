@@ -10,6 +10,7 @@ mix13: conversion of the 13.56 mhz ism channel
 .option xtrtol=7 rshunt=1e12 itl1=1000
 
 vsup supply 0 {vdd}
+vreset reset_source 0 {vdd}
 
 * 500 khz above the lo of tuning word 4443, 10 mv open circuit through 50 ohm
 vtone rf_source 0 sin(0 10m 14059265.137)

@@ -10,6 +10,7 @@ mix25: three-tone conversion at a 25 mhz lo
 .option xtrtol=7 rshunt=1e12 itl1=1000
 
 vsup supply 0 {vdd}
+vreset reset_source 0 {vdd}
 
 * three tones of 10 mv open circuit through 50 ohm
 vtone1 rf_a 0 sin(0 10m 25.75meg)

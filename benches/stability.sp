@@ -18,7 +18,7 @@ von on 0 {vdd}
 
 * front end as the load: every unit on, sign 0, so x is steered to inp
 rrf rf 0 50
-xbias rf g vcm vdd 0 selfbias
+xbias rf g vcm vdd vdd 0 selfbias
 xcore g inp inn on on on on on on on on on on on on on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 on vdd 0 core
 
 * ota and its feedback network, with the loop-break probes between them

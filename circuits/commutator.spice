@@ -2,6 +2,6 @@
 
 .subckt commutator x inp inn sp sn vss
 * nmos alone, because a pmos at x does not conduct at ss_cold
-xmp x sp inp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=45.8 ps=54.96
-xmn x sn inn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=45.8 ps=54.96
+xmp x sp inp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=91.6 ps=103.05
+xmn x sn inn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=91.6 ps=103.05
 .ends

@@ -10,20 +10,20 @@ SIZES = {
     "slice.xsn": ("nfet_01v8", 3.0, 0.15, 1),
     "slice.xmp": ("pfet_01v8_lvt", 9.0, 0.5, 2),
     "slice.xmn": ("nfet_01v8_lvt", 3.0, 0.5, 1),
-    "last.xm1": ("pfet_01v8", 3.3, 0.15, 1),
-    "last.xm2": ("nfet_01v8", 6.0, 0.15, 2),
-    "last.xm3": ("pfet_01v8", 13.5, 0.15, 3),
-    "last.xm4": ("nfet_01v8", 1.7, 0.15, 1),
-    "sign.xm1": ("pfet_01v8", 2.0, 0.15, 1),
-    "sign.xm2": ("nfet_01v8", 1.0, 0.15, 1),
-    "sign.xm3": ("pfet_01v8", 16.0, 0.15, 4),
-    "sign.xm4": ("pfet_01v8", 1.0, 0.15, 1),
-    "sign.xm5": ("nfet_01v8", 10.0, 0.15, 4),
-    "sign.xm6": ("nfet_01v8", 10.0, 0.15, 4),
-    "sign.xm7": ("pfet_01v8", 16.0, 0.15, 4),
-    "sign.xm8": ("nfet_01v8", 3.5, 0.15, 1),
-    "commutator.xmp": ("nfet_01v8_lvt", 40.0, 0.15, 8),
-    "commutator.xmn": ("nfet_01v8_lvt", 40.0, 0.15, 8),
+    "last.xm1": ("pfet_01v8", 5.0, 0.15, 2),
+    "last.xm2": ("nfet_01v8", 8.0, 0.15, 2),
+    "last.xm3": ("pfet_01v8", 17.0, 0.15, 4),
+    "last.xm4": ("nfet_01v8", 2.6, 0.15, 1),
+    "sign.xm1": ("pfet_01v8", 4.0, 0.15, 1),
+    "sign.xm2": ("nfet_01v8", 2.0, 0.15, 1),
+    "sign.xm3": ("pfet_01v8", 40.0, 0.15, 10),
+    "sign.xm4": ("pfet_01v8", 2.0, 0.15, 1),
+    "sign.xm5": ("nfet_01v8", 20.0, 0.15, 8),
+    "sign.xm6": ("nfet_01v8", 20.0, 0.15, 8),
+    "sign.xm7": ("pfet_01v8", 32.0, 0.15, 8),
+    "sign.xm8": ("nfet_01v8", 7.0, 0.15, 2),
+    "commutator.xmp": ("nfet_01v8_lvt", 80.0, 0.15, 16),
+    "commutator.xmn": ("nfet_01v8_lvt", 80.0, 0.15, 16),
 }
 
 LAYERS = {
@@ -107,6 +107,7 @@ class Device:
 
     def tie(self, track, parity):
         for centre in self.stripes[parity::2]:
+            self.frame.rect("met1", 0, centre - 0.13, TRACK0 + TRACK * track + 0.16, centre + 0.13)
             cut("via", self.frame.track(track), centre)
 
     def gate_to(self, track, y):
@@ -118,9 +119,9 @@ class Device:
         return (self.stripes[0] + self.stripes[1]) / 2
 
 
-def mos(frame, name, y, reach):
-    """Fingers run along x from a poly bar beside the diffusion. Every source and drain stripe
-    runs out in met1 to reach, so that any met2 track above the device can tie to it."""
+def mos(frame, name, y):
+    """Fingers run along x from a poly bar beside the diffusion. A source or drain stripe
+    runs out in met1 only as far as the tracks it ties, to keep wiring capacitance low."""
     length, fingers = SIZES[name][2:]
     width, top_y = finger(name), y + height(name)
     frame.rect("diff", 0, y, width, top_y)
@@ -130,7 +131,7 @@ def mos(frame, name, y, reach):
         frame.rect("poly", -0.3, centre + SD / 2, width + 0.13, centre + SD / 2 + length)
     for centre in stripes:
         frame.rect("li", 0.02, centre - 0.085, width - 0.02, centre + 0.085)
-        frame.rect("met1", 0, centre - 0.13, max(reach, width), centre + 0.13)
+        frame.rect("met1", 0, centre - 0.13, width, centre + 0.13)
         for offset in spread(0.1, width - 0.1, 0.17, 0.34):
             cut("licon", frame.x(offset), centre)
         for offset in spread(0.1, width - 0.1, 0.17, 0.36):
@@ -201,7 +202,7 @@ def column_x(index):
 def column(index, line=None):
     """One slice, with the last stage of its code line above it. A dummy has no last stage."""
     frame = Frame(column_x(index))
-    sp, mp, mn, sn = (mos(frame, name, ROW[name], ROW_REACH) for name in ("slice.xsp", "slice.xmp", "slice.xmn", "slice.xsn"))
+    sp, mp, mn, sn = (mos(frame, name, ROW[name]) for name in ("slice.xsp", "slice.xmp", "slice.xmn", "slice.xsn"))
     ptap_low, ntap, ptap_high = (ROW[name] + TAP / 2 for name in ("ptap_low", "ntap", "ptap_high"))
     sp_jog, sn_jog = sp.top + 0.45, sn.top + 0.45
 
@@ -244,7 +245,7 @@ def column(index, line=None):
         cut("via2", frame.x(-0.465), y)
 
     # last stage supplies
-    m1, m2, m3, m4 = (mos(frame, f"last.xm{number}", ROW[f"last.xm{number}"], ROW_REACH) for number in range(1, 5))
+    m1, m2, m3, m4 = (mos(frame, f"last.xm{number}", ROW[f"last.xm{number}"]) for number in range(1, 5))
     cut("via", frame.track(0), ptap_high)
     track(frame, 0, ptap_high, m4.stripes[-1])
     for device in (m1, m2, m3, m4):
@@ -318,22 +319,22 @@ def centre():
     lower_jog, upper_jog = n_top + 0.45, n_top + 1.0
 
     # n devices
-    m5 = mos(left, "sign.xm5", n_top - height("sign.xm5"), reach)
-    m6 = mos(left, "sign.xm6", m5.bottom - 0.9 - height("sign.xm6"), reach)
-    m8 = mos(right, "sign.xm8", n_top - height("sign.xm8"), reach)
-    m2 = mos(right, "sign.xm2", m8.bottom - 0.9 - height("sign.xm2"), reach)
-    xmp = mos(switch_p, "commutator.xmp", n_top - height("commutator.xmp"), finger("commutator.xmp"))
-    xmn = mos(switch_n, "commutator.xmn", n_top - height("commutator.xmn"), finger("commutator.xmn"))
+    m5 = mos(left, "sign.xm5", n_top - height("sign.xm5"))
+    m6 = mos(left, "sign.xm6", m5.bottom - 0.9 - height("sign.xm6"))
+    m8 = mos(right, "sign.xm8", n_top - height("sign.xm8"))
+    m2 = mos(right, "sign.xm2", m8.bottom - 0.9 - height("sign.xm2"))
+    xmp = mos(switch_p, "commutator.xmp", n_top - height("commutator.xmp"))
+    xmn = mos(switch_n, "commutator.xmn", n_top - height("commutator.xmn"))
 
     # taps, then p devices
     ptap_y = min(m6.bottom, m2.bottom, xmp.bottom) - 0.5 - TAP
     ntap_y = ptap_y - 0.6 - TAP
     ptap, ntap = (tap_row(left.x(-0.9), right.x(-0.9), y) for y in (ptap_y, ntap_y))
     p_top = ntap_y - 0.9
-    m4 = mos(left, "sign.xm4", p_top - height("sign.xm4"), reach)
-    m3 = mos(left, "sign.xm3", m4.bottom - 0.9 - height("sign.xm3"), reach)
-    m1 = mos(right, "sign.xm1", p_top - height("sign.xm1"), reach)
-    m7 = mos(right, "sign.xm7", m1.bottom - 0.9 - height("sign.xm7"), reach)
+    m4 = mos(left, "sign.xm4", p_top - height("sign.xm4"))
+    m3 = mos(left, "sign.xm3", m4.bottom - 0.9 - height("sign.xm3"))
+    m1 = mos(right, "sign.xm1", p_top - height("sign.xm1"))
+    m7 = mos(right, "sign.xm7", m1.bottom - 0.9 - height("sign.xm7"))
     p_bottom = min(m3.bottom, m7.bottom)
     bottom = p_bottom - 1.8
 
@@ -359,7 +360,7 @@ def centre():
         cut("via2", frame.track(6), 1.0)
 
     # supplies of both halves
-    for frame, upper, lower in ((left, m6.stripes[-1], m3), (right, m8.stripes[0], m7)):
+    for frame, upper, lower in ((left, m6.stripes[-1], m3), (right, m8.stripes[-1], m7)):
         cut("via", frame.track(0), ptap)
         cut("via", frame.track(0), ntap)
         track(frame, 0, ptap, upper)

@@ -2,8 +2,9 @@
 
 ngspice has no periodic noise analysis. The front end is run at the LO with
 every unit on, the baseband stage at the baseband with the core as its source,
-and the two are combined with the 25 MHz code weights: the source's share
-grows with N squared, the units' own noise with N.
+and the two are combined with the code weights of that LO: the source's share
+grows with N squared, the units' own noise with N. The estimate is made for the
+25 MHz LO and for the 13.56 and 6.78 MHz channels.
 """
 
 import math
@@ -13,7 +14,7 @@ import sys
 
 import numpy as np
 
-from mixdac import budget
+from mixdac import budget, sequence
 from mixdac.post import RecordError, check_operating_point, read_log, read_text, report
 
 UNITS = 13
@@ -23,6 +24,8 @@ FRONT_END_SOURCE = "rrfb"
 GATE_BIAS = "r.xbias.xbias."
 PARTS = re.compile(r"(_1overf|_thermal|\.(rs|rg|rd|rbsb|rbps|rbpd|rbpb|rbdb|igs|igd|igb|id|1overf|flicker|shot))$")
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+# front-end run suffix, tuning word and the figures' suffix
+CHANNELS = (("", budget.LO_WORD, ""), ("_13m56", 4443, "_13m56"), ("_6m78", 2222, "_6m78"))
 
 
 def read_values(path):
@@ -61,14 +64,22 @@ def device_powers(values):
     return powers
 
 
-def code_weights():
-    codes, signs = budget.code_pattern()
+def code_weights(ftw=budget.LO_WORD, cycles=1 << 15):
+    """Mean units on, mean square and fundamental amplitude (units) of a tuning word's codes.
+
+    The fundamental is taken at the LO over whole periods of the accumulator,
+    with the clock's zero-order hold.
+    """
+    codes, signs = sequence.play(ftw, cycles)
     levels = np.where(signs, -1.0, 1.0) * codes
-    fundamental = 2 * abs(budget.harmonic(*budget.staircase(levels), 1))
-    return float(np.mean(codes)), float(np.mean(codes ** 2)), fundamental
+    ratio = ftw / 2 ** sequence.PHASE_BITS
+    phase = 2 * math.pi * ratio * (np.arange(cycles) + 0.5)
+    hold = math.sin(math.pi * ratio) / (math.pi * ratio)
+    fundamental = 2 * abs(np.mean(levels * np.exp(-1j * phase))) * hold
+    return float(np.mean(codes)), float(np.mean(codes ** 2)), float(fundamental)
 
 
-def noise_figure(front, front_gain, base, base_gain):
+def noise_figure(front, front_gain, base, base_gain, ftw=budget.LO_WORD):
     """front and base: 'name = value' of each run; gains: |i_x / v_rf| and |v_od / i_in|."""
     front_powers = device_powers(front)
     source = front_powers["rrf"]
@@ -83,7 +94,7 @@ def noise_figure(front, front_gain, base, base_gain):
     # the test current enters inp and leaves inn, twice the x current that gives the same output
     baseband /= (base_gain / 2) ** 2
 
-    mean_units, mean_square, fundamental = code_weights()
+    mean_units, mean_square, fundamental = code_weights(ftw)
     wanted = source_unit * fundamental ** 2 / 2
     added = source_unit * mean_square + own_unit * mean_units + baseband
     return {
@@ -97,15 +108,27 @@ def noise_figure(front, front_gain, base, base_gain):
 
 def run(directory):
     check_operating_point(read_log(directory))
-    files = {name: os.path.join(directory, f"{name}.txt") for name in ("front", "front_gain", "base", "base_gain")}
-    values = {name: read_values(path) for name, path in files.items()}
-    front_gain = need(values["front_gain"], "front_gain", files["front_gain"])
-    base_gain = need(values["base_gain"], "base_gain", files["base_gain"])
-    need(values["front"], "onoise_spectrum", files["front"])
-    need(values["base"], "onoise_spectrum", files["base"])
-    if front_gain <= 0 or base_gain <= 0:
-        raise RecordError("a gain of the noise runs is not positive")
-    return noise_figure(values["front"], front_gain, values["base"], base_gain)
+    base_files = {name: os.path.join(directory, f"{name}.txt") for name in ("base", "base_gain")}
+    base = {name: read_values(path) for name, path in base_files.items()}
+    base_gain = need(base["base_gain"], "base_gain", base_files["base_gain"])
+    need(base["base"], "onoise_spectrum", base_files["base"])
+
+    result = {}
+    for suffix, ftw, figure in CHANNELS:
+        front_file = os.path.join(directory, f"front{suffix}.txt")
+        gain_file = os.path.join(directory, f"front_gain{suffix}.txt")
+        front = read_values(front_file)
+        front_gain = need(read_values(gain_file), "front_gain", gain_file)
+        need(front, "onoise_spectrum", front_file)
+        if front_gain <= 0 or base_gain <= 0:
+            raise RecordError("a gain of the noise runs is not positive")
+        channel = noise_figure(front, front_gain, base["base"], base_gain, ftw)
+        if not figure:
+            result.update(channel)
+        else:
+            result[f"nf_dsb{figure}_db"] = channel["nf_dsb_db"]
+            result[f"rbias_share{figure}"] = channel["rbias_share"]
+    return result
 
 
 def main():

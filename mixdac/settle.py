@@ -1,4 +1,10 @@
-"""Start-up settling of the slice gate bias and the baseband common mode."""
+"""Start-up settling of the slice gate bias and the baseband common mode.
+
+The gate bias g is judged against vcm, which it must track, and the common
+mode against its own final value. A signal whose LO-period average still
+drifts over the last part of the record is not settled, however close it
+ends to its own final value, because a slow tail looks flat in a short record.
+"""
 
 import os
 import sys
@@ -13,17 +19,36 @@ FINAL_SPAN = 0.5e-6
 STEP = 1e-9
 
 
-def settle_time(time, values, band=BAND, average=LO_PERIOD, final_span=FINAL_SPAN):
-    """Time after which the LO-period average stays within band of its final value."""
+def smoothed(time, values, average=LO_PERIOD):
     start, stop = time[0], time[-1]
     grid, resampled = resample({"time": time, "values": values}, start, stop, STEP)
     width = int(round(average / STEP))
     if width < 1 or len(grid) < 2 * width:
         raise RecordError("the record is too short to average over an LO period")
     smooth = np.convolve(resampled["values"], np.ones(width) / width, mode="valid")
-    centres = grid[:len(smooth)] + average / 2
-    final = float(np.mean(smooth[centres >= stop - final_span]))
-    outside = np.nonzero(np.abs(smooth - final) > band)[0]
+    return grid[:len(smooth)] + average / 2, smooth
+
+
+def settle_time(time, values, band=BAND, final_span=FINAL_SPAN, target=None):
+    """Time after which the LO-period average stays within band of its final value.
+
+    With target given, the final value is target (an error signal against a
+    reference) and must itself be reached.
+    """
+    centres, smooth = smoothed(time, values)
+    stop = time[-1]
+    last = centres >= stop - final_span
+    if np.count_nonzero(last) < 2:
+        raise RecordError("the record holds no final span")
+
+    # a tail as slow as twice the record would still move this far
+    slope = np.polyfit(centres[last], smooth[last], 1)[0]
+    if abs(slope) * 2 * (stop - time[0]) > band:
+        raise RecordError(f"still drifting by {slope * 1e-3:.3g} mV/us at the end of the record")
+
+    final = float(np.mean(smooth[last]))
+    goal = final if target is None else target
+    outside = np.nonzero(np.abs(smooth - goal) > band)[0]
     if not len(outside):
         return 0.0, final
     settled = centres[outside[-1]] + STEP
@@ -33,19 +58,18 @@ def settle_time(time, values, band=BAND, average=LO_PERIOD, final_span=FINAL_SPA
 
 
 def figures(record):
-    result = {}
-    worst = 0.0
-    for name in ("g", "cm"):
-        settled, final = settle_time(record["time"], record[name])
-        result[f"{name}_final_v"] = final
-        worst = max(worst, settled)
-    result["settle_us"] = worst * 1e6
-    return result
+    gate, gate_final = settle_time(record["time"], record["g"] - record["vcm"], target=0.0)
+    common, common_final = settle_time(record["time"], record["cm"])
+    return {
+        "g_vcm_mv": gate_final * 1e3,
+        "cm_final_v": common_final,
+        "settle_us": max(gate, common) * 1e6,
+    }
 
 
 def run(directory):
     check_operating_point(read_log(directory))
-    return figures(read_record(os.path.join(directory, "record.txt"), ("time", "g", "cm")))
+    return figures(read_record(os.path.join(directory, "record.txt"), ("time", "g", "vcm", "cm")))
 
 
 def main():

@@ -43,6 +43,17 @@ def test_code_weights_of_the_25_mhz_pattern():
     assert fundamental == pytest.approx(12.67, abs=0.01)
 
 
+@pytest.mark.parametrize("ftw", [4443, 2222])
+def test_code_weights_of_a_fine_sine(ftw):
+    # many samples a period: round(13 sin) is close to 13 sin itself
+    mean_units, mean_square, fundamental = noise.code_weights(ftw)
+    ratio = ftw / 65536
+    hold = math.sin(math.pi * ratio) / (math.pi * ratio)
+    assert mean_units == pytest.approx(13 * 2 / math.pi, rel=0.01)
+    assert mean_square == pytest.approx(169 / 2, rel=0.01)
+    assert fundamental == pytest.approx(13 * hold, rel=0.01)
+
+
 def test_known_answer():
     result = noise.noise_figure(front(), 0.01, base(), 2000.0)
     assert result["nf_dsb_db"] == pytest.approx(expected(), abs=1e-9)
@@ -78,23 +89,30 @@ def write(directory, name, values):
 
 
 def ready(directory):
-    write(directory, "front", front())
+    for suffix in ("", "_13m56", "_6m78"):
+        write(directory, f"front{suffix}", front())
+        write(directory, f"front_gain{suffix}", {"front_gain": 0.01})
     write(directory, "base", base())
-    write(directory, "front_gain", {"front_gain": 0.01})
     write(directory, "base_gain", {"base_gain": 2000.0})
     (directory / "run.log").write_text("Initial Transient Solution\n")
 
 
 def test_run_reads_the_files(tmp_path):
     ready(tmp_path)
-    assert noise.run(str(tmp_path))["nf_dsb_db"] == pytest.approx(expected(), abs=1e-4)
+    result = noise.run(str(tmp_path))
+    assert result["nf_dsb_db"] == pytest.approx(expected(), abs=1e-4)
+    # the same front end weighs more against a finer sine's larger fundamental
+    assert result["nf_dsb_6m78_db"] < result["nf_dsb_db"]
+    assert result["rbias_share_6m78"] == pytest.approx(result["rbias_share"])
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "no gain", "transient"])
+@pytest.mark.parametrize("damage", ["missing", "missing channel", "garbled", "no gain", "transient"])
 def test_bad_input_fails(tmp_path, damage):
     ready(tmp_path)
     if damage == "missing":
         (tmp_path / "base.txt").unlink()
+    elif damage == "missing channel":
+        (tmp_path / "front_6m78.txt").unlink()
     elif damage == "garbled":
         (tmp_path / "front.txt").write_text("onoise_spectrum = 1.0e-1x\n")
     elif damage == "no gain":

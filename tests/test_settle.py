@@ -38,9 +38,29 @@ def test_falling_signal_and_worst_of_two():
     time, rise = exponential(0.3e-6)
     _, slow = exponential(0.5e-6)
     fall = 1.8 - slow
-    for first, second in ((rise, fall), (fall, rise)):
-        result = settle.figures({"time": time, "g": first, "cm": second})
+    vcm = 0.8 + 0.01 * time / time[-1]
+    for gate_error, common in ((rise - 0.9, fall), (0.9 - slow, rise)):
+        result = settle.figures({"time": time, "g": vcm + gate_error, "vcm": vcm, "cm": common})
         assert result["settle_us"] == pytest.approx(1 + 0.5 * np.log(0.9 / 10e-3), abs=0.05)
+
+
+def test_gate_judged_against_vcm():
+    time, value = exponential(0.3e-6)
+    vcm = np.full(len(time), 0.8)
+    near = settle.figures({"time": time, "g": vcm + 5e-3, "vcm": vcm, "cm": value})
+    assert near["g_vcm_mv"] == pytest.approx(5, abs=0.01)
+    with pytest.raises(RecordError):
+        settle.figures({"time": time, "g": vcm + 30e-3, "vcm": vcm, "cm": value})
+
+
+def test_slow_tail_in_short_record_fails():
+    # a 6 us tail looks flat over the last 0.5 us of a 3 us record
+    time = np.linspace(0, 3e-6, 3001)
+    tail = -0.28 * np.exp(-np.clip(time - 1e-6, 0, None) / 6e-6)
+    with pytest.raises(RecordError):
+        settle.settle_time(time, tail)
+    with pytest.raises(RecordError):
+        settle.settle_time(time, 0.03 * np.exp(-time / 6e-6))
 
 
 def test_never_settled_fails():
@@ -59,14 +79,14 @@ def run_main(directory, monkeypatch, capsys):
     return code, capsys.readouterr().out
 
 
-def record_text(time, g, cm):
-    rows = "\n".join(f" {t:.8e} {a:.8e} {b:.8e}" for t, a, b in zip(time, g, cm))
-    return " time g cm\n" + rows + "\n"
+def record_text(time, g, cm, vcm=0.8):
+    rows = "\n".join(f" {t:.8e} {a + vcm:.8e} {vcm:.8e} {b:.8e}" for t, a, b in zip(time, g, cm))
+    return " time g vcm cm\n" + rows + "\n"
 
 
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     time, value = exponential(0.4e-6)
-    write_run(tmp_path, record_text(time, value, value))
+    write_run(tmp_path, record_text(time, 0.9 - value, value))
     code, out = run_main(tmp_path, monkeypatch, capsys)
     assert code == 0
     assert "settle_us = " in out
@@ -75,12 +95,12 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("damage", ["missing", "garbled", "column", "transient"])
 def test_command_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
     time, value = exponential(0.4e-6)
-    text = record_text(time, value, value)
+    text = record_text(time, 0.9 - value, value)
     log = "Initial Transient Solution\n"
     if damage == "garbled":
         text = text.replace("e-", "x-", 1)
     elif damage == "column":
-        text = text.replace(" time g cm", " time g other", 1)
+        text = text.replace(" time g vcm cm", " time g vcm other", 1)
     elif damage == "transient":
         log += "Note: Transient op started\n"
     write_run(tmp_path, text, log)
