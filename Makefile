@@ -1,7 +1,7 @@
 PYTHON ?= python3
 TABLES := build/tables
 
-.PHONY: all tables layout test signoff mix25 mix5 clean
+.PHONY: all tables layout test signoff mix25 mix5 crossed clean
 
 all: tables layout
 
@@ -44,6 +44,12 @@ mix25: tables
 mix5: tables
 	mkdir -p runs
 	signoff sim signoff/channel.toml mix5 --corner ff_cold | tee runs/mix5_ff_cold.txt
+
+# block benches at the crossed corners, and one mixing run at the crossing
+# with the least gain; run by hand, outside CI
+crossed: tables layout
+	mkdir -p runs
+	signoff run benches/crossed.toml -v | tee runs/crossed.txt
 
 clean:
 	rm -rf build

@@ -6,21 +6,22 @@ mix13: conversion of the 13.56 mhz ism channel
 * trtol to 1 once xspice devices are present. nodes held only by leakage (a
 * disabled slice's inner nodes, the flip-flops' dynamic nodes) get a 1 tohm shunt,
 * without which the operating point fails at ff_cold, and ss_hot needs more than
-* 100 newton iterations.
-.option xtrtol=7 rshunt=1e12 itl1=1000
+* 100 newton iterations. device bypass skips the evaluation of a device whose
+* terminals did not move, which the idle flip-flops and units allow.
+.option xtrtol=7 rshunt=1e12 itl1=1000 bypass=1
 
 vsup supply 0 {vdd}
 vreset reset_source 0 {vdd}
 
-* 500 khz above the lo of tuning word 4443, 10 mv open circuit through 50 ohm
-vtone rf_source 0 sin(0 10m 14059265.137)
+* 800 khz above the lo of tuning word 4443, 10 mv open circuit through 50 ohm
+vtone rf_source 0 sin(0 10m 14359265.137)
 rrf rf_source rf 50
 
 .model codes d_source(input_file="$ROOT/build/tables/mix13.table")
 
 .save v(bbp) v(bbn) v(xdut.xcore.x) v(xdut.vcm) v(vdd) i(vsup)
 .control
-tran 0.2n 2.5u 0 0.2n
+tran 0.2n 1.75u 0 0.2n
 let bbp = v(bbp)
 let bbn = v(bbn)
 let x = v(xdut.xcore.x)

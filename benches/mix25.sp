@@ -6,23 +6,24 @@ mix25: three-tone conversion at a 25 mhz lo
 * trtol to 1 once xspice devices are present. nodes held only by leakage (a
 * disabled slice's inner nodes, the flip-flops' dynamic nodes) get a 1 tohm shunt,
 * without which the operating point fails at ff_cold, and ss_hot needs more than
-* 100 newton iterations.
-.option xtrtol=7 rshunt=1e12 itl1=1000
+* 100 newton iterations. device bypass skips the evaluation of a device whose
+* terminals did not move, which the idle flip-flops and units allow.
+.option xtrtol=7 rshunt=1e12 itl1=1000 bypass=1
 
 vsup supply 0 {vdd}
 vreset reset_source 0 {vdd}
 
 * three tones of 10 mv open circuit through 50 ohm
-vtone1 rf_a 0 sin(0 10m 25.75meg)
-vtone3 rf_b rf_a sin(0 10m 75.5meg)
-vtone5 rf_source rf_b sin(0 10m 125.25meg)
+vtone1 rf_a 0 sin(0 10m 25.9375meg)
+vtone3 rf_b rf_a sin(0 10m 75.625meg)
+vtone5 rf_source rf_b sin(0 10m 125.3125meg)
 rrf rf_source rf 50
 
 .model codes d_source(input_file="$ROOT/build/tables/mix25.table")
 
 .save v(bbp) v(bbn) v(xdut.xcore.x) v(xdut.vcm) v(vdd) i(vsup)
 .control
-tran 0.2n 4.5u 0 0.2n
+tran 0.2n 3.7u 0 0.2n
 let bbp = v(bbp)
 let bbn = v(bbn)
 let x = v(xdut.xcore.x)

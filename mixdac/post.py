@@ -20,9 +20,9 @@ class Bench:
 
 # tones are baseband offsets, each on its own bin of the coherent window
 BENCHES = {
-    "mix25": Bench(0.5e-6, 4.5e-6, {"wanted": 750e3, "third": 500e3, "fifth": 250e3}),
-    "mix13": Bench(0.5e-6, 2.5e-6, {"wanted": 500e3}),
-    "mix5": Bench(0.5e-6, 4.5e-6, {"wanted": 750e3, "third": 500e3, "fifth": 250e3}),
+    "mix25": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}),
+    "mix13": Bench(0.5e-6, 1.75e-6, {"wanted": 800e3}),
+    "mix5": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}),
 }
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

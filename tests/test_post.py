@@ -30,7 +30,7 @@ def columns(times, differential, common=(), x_offset=5e-3):
     common_mode = 0.9 + tones(times, common) if common else np.full(len(times), 0.9)
     output = tones(times, differential)
     vcm = 0.75 + 1e-3 * np.sin(2 * math.pi * 2e6 * times)
-    ripple = np.sin(2 * math.pi * 1e6 * times)
+    ripple = np.sin(2 * math.pi * 1.25e6 * times)
     return {
         "time": times,
         "bbp": common_mode + output / 2,
@@ -64,9 +64,9 @@ def parse(text):
 
 
 def mix25_record(directory, **changes):
-    times = uneven_times(4.5e-6)
-    differential = changes.pop("differential", [(750e3, 0.1), (500e3, 1e-3), (250e3, 1e-4)])
-    common = [(500e3, 0.05), (250e3, 0.05), (750e3, 0.02)]
+    times = uneven_times(3.7e-6)
+    differential = changes.pop("differential", [(937.5e3, 0.1), (625e3, 1e-3), (312.5e3, 1e-4)])
+    common = [(625e3, 0.05), (312.5e3, 0.05), (937.5e3, 0.02)]
     write_record(directory, columns(times, differential, common), **changes)
 
 
@@ -85,8 +85,8 @@ def test_mix25_known_answer(tmp_path, monkeypatch, capsys):
 
 
 def test_mix13_known_answer(tmp_path, monkeypatch, capsys):
-    times = uneven_times(2.5e-6)
-    data = columns(times, [(500e3, 0.05)], [(500e3, 0.05)], x_offset=-12e-3)
+    times = uneven_times(1.75e-6)
+    data = columns(times, [(800e3, 0.05)], [(800e3, 0.05)], x_offset=-12e-3)
     write_record(tmp_path, data)
     code, out, _ = run_main(tmp_path, "mix13", monkeypatch, capsys)
     figures = parse(out)
@@ -96,8 +96,8 @@ def test_mix13_known_answer(tmp_path, monkeypatch, capsys):
 
 
 def test_wanted_harmonics_miss_rejection_bins(tmp_path):
-    times = uneven_times(4.5e-6)
-    data = columns(times, [(750e3, 0.1), (1.5e6, 1e-3), (2.25e6, 1e-3)])
+    times = uneven_times(3.7e-6)
+    data = columns(times, [(937.5e3, 0.1), (1.875e6, 1e-3), (2.8125e6, 1e-3)])
     result = post.figures("mix25", data)
     assert result["hr3_db"] > 80 and result["hr5_db"] > 80
     assert result["gain_db"] == pytest.approx(20.0, abs=0.01)
@@ -106,18 +106,18 @@ def test_wanted_harmonics_miss_rejection_bins(tmp_path):
 @pytest.mark.parametrize("third, fifth, hr3, hr5", [(0.01, 0.001, 20.0, 40.0),
                                                    (0.001, 0.01, 40.0, 20.0)])
 def test_rejection_in_both_orders(tmp_path, third, fifth, hr3, hr5):
-    times = uneven_times(4.5e-6)
-    data = columns(times, [(750e3, 0.1), (500e3, third), (250e3, fifth)])
+    times = uneven_times(3.7e-6)
+    data = columns(times, [(937.5e3, 0.1), (625e3, third), (312.5e3, fifth)])
     result = post.figures("mix25", data)
     assert result["hr3_db"] == pytest.approx(hr3, abs=0.01)
     assert result["hr5_db"] == pytest.approx(hr5, abs=0.01)
 
 
 def test_uneven_steps_agree_with_uniform():
-    differential = [(750e3, 0.1), (500e3, 2e-3), (250e3, 5e-4)]
-    uniform = post.figures("mix25", columns(np.linspace(0, 4.5e-6, 9001), differential))
+    differential = [(937.5e3, 0.1), (625e3, 2e-3), (312.5e3, 5e-4)]
+    uniform = post.figures("mix25", columns(np.linspace(0, 3.7e-6, 7401), differential))
     times = np.concatenate([uneven_times(2e-6, shortest=0.05e-9, longest=0.2e-9),
-                            np.arange(2.005e-6, 4.5e-6, 1e-9), [4.5e-6]])
+                            np.arange(2.005e-6, 3.7e-6, 1e-9), [3.7e-6]])
     uneven = post.figures("mix25", columns(times, differential))
     for name in uniform:
         assert uneven[name] == pytest.approx(uniform[name], abs=0.01)
@@ -127,7 +127,7 @@ def test_bench_tones_sit_on_bins():
     for name, bench in post.BENCHES.items():
         length = bench.stop - bench.start
         bins = [frequency * length for frequency in bench.tones.values()]
-        assert all(abs(value - round(value)) < 1e-9 and value >= 1 for value in bins), name
+        assert all(abs(value - round(value)) < 1e-9 and round(value) >= 1 for value in bins), name
         assert len(set(round(value) for value in bins)) == len(bins)
         assert all(frequency < 1e6 for frequency in bench.tones.values())
 
@@ -167,7 +167,7 @@ FAULTS = {
     "empty record": lambda d: (d / "record.txt").write_text(""),
     "cut last line": cut_last_line,
     "short row": lambda d: replace_token(d, "", column=6),
-    "window not covered": lambda d: drop_rows_after(d, 4.0e-6),
+    "window not covered": lambda d: drop_rows_after(d, 3.2e-6),
     "garbled number": lambda d: replace_token(d, "1.2x5e-03"),
     "non-finite value": lambda d: replace_token(d, "nan"),
     "no header": lambda d: (d / "record.txt").write_text(
