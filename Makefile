@@ -1,15 +1,20 @@
 PYTHON ?= python3
 TABLES := build/tables
 
-.PHONY: all tables layout test signoff mix25 mix5 crossed clean
+.PHONY: all tables layout picture test signoff mix25 mix5 crossed stagger tone-level clean
 
 all: tables layout
 
-tables: $(TABLES)/mix25.table $(TABLES)/mix13.table $(TABLES)/startup.table $(TABLES)/mix5.table
+tables: $(TABLES)/mix25.table $(TABLES)/mix13.table $(TABLES)/startup.table $(TABLES)/mix5.table $(TABLES)/mix25_stagger.table
 
 $(TABLES)/mix25.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
 	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 920 --first-edge 0 --out $@
+
+# code lines spread over 1 ns, sign last, rising changes a further 150 ps late
+$(TABLES)/mix25_stagger.table: mixdac/sequence.py
+	@mkdir -p $(TABLES)
+	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 920 --first-edge 0 --stagger-ps 1000 --skew-ps 150 --out $@
 
 $(TABLES)/mix13.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
@@ -30,9 +35,15 @@ build/layout/core.gds: layout/core.py
 	@mkdir -p build/layout
 	$(PYTHON) layout/core.py $@
 
+# the committed picture of the core
+picture: build/layout/core.gds layout/picture.py
+	$(PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
+
 test: tables layout
 	$(PYTHON) -m pytest -q
-	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+	@rm -f build/cpu.txt
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) /usr/bin/time -a -o build/cpu.txt -f "$$config %U %S" signoff run $$config || exit 1;; esac; done
+	@awk '{ minutes = ($$2 + $$3) / 60; total += minutes; printf "cpu minutes, signoff run %s: %.1f\n", $$1, minutes } END { printf "cpu minutes, all signoff runs: %.1f\n", total }' build/cpu.txt
 
 signoff: tables
 	signoff run signoff/channel.toml
@@ -46,10 +57,22 @@ mix5: tables
 	signoff sim signoff/channel.toml mix5 --corner ff_cold | tee runs/mix5_ff_cold.txt
 
 # block benches at the crossed corners, and one mixing run at the crossing
-# with the least gain; run by hand, outside CI
+# with the least gain; run by hand, outside CI, failures included
+CROSSED := sf fs ff_hot_low ss_cold_rc_low ff_cold_rc_high
 crossed: tables layout
 	mkdir -p runs
-	signoff run benches/crossed.toml -v | tee runs/crossed.txt
+	( for bench in stability driver_timing core; do for corner in $(CROSSED); do \
+	    signoff sim benches/extra.toml $$bench --corner $$corner; done; done; \
+	  signoff sim benches/extra.toml mix13 --corner ss_cold_rc_low ) 2>&1 | tee runs/crossed.txt
+
+# mix25 variants of the design review's stagger and tone-level cases
+stagger: tables layout
+	mkdir -p runs
+	signoff sim benches/extra.toml mix25_stagger --corner tt 2>&1 | tee runs/mix25_stagger_tt.txt
+
+tone-level: tables layout
+	mkdir -p runs
+	for corner in tt ss_hot; do signoff sim benches/extra.toml mix25_tone20 --corner $$corner 2>&1 | tee runs/mix25_tone20_$$corner.txt; done
 
 clean:
 	rm -rf build

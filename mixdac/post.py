@@ -23,6 +23,7 @@ BENCHES = {
     "mix25": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}),
     "mix13": Bench(0.5e-6, 1.75e-6, {"wanted": 800e3}),
     "mix5": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}),
+    "mix25_tone20": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}, 20e-3),
 }
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -141,6 +142,9 @@ def figures(bench_name, record):
                               if tone[name] > 0 and tone["wanted"] > 0 else math.inf)
     result["power_mw"] = 1e3 * float(np.mean(values["supply_v"] * values["supply_i"]))
     result["x_vcm_mv"] = 1e3 * float(np.mean(values["x"] - values["vcm"]))
+    # spikes are narrower than the grid, so the peak is read from the simulator's own points
+    inside = (record["time"] >= bench.start) & (record["time"] <= bench.stop)
+    result["x_peak_mv"] = 1e3 * float(np.max(np.abs(record["x"][inside] - record["vcm"][inside])))
 
     bad = [name for name, value in result.items() if not math.isfinite(value)]
     if bad:

@@ -116,29 +116,48 @@ def _picoseconds(seconds, name):
     return picoseconds
 
 
-def table_lines(ftw, cycles, first_edge, reset_cycles=0):
+def table_lines(ftw, cycles, first_edge, reset_cycles=0, stagger_ps=0, skew_ps=0):
     """Lines of a d_source table: therm[0] .. therm[12], then sign.
 
     The outputs of cycle k change half a clock period after rising edge k, and
-    the channel's retiming flip-flops take them at edge k + 1.
+    the channel's retiming flip-flops take them at edge k + 1. With a stagger,
+    line i changes i / 13 of stagger_ps later (the sign line last), and every
+    rising change a further skew_ps later.
     """
     first_ps = _picoseconds(first_edge, "first_edge")
     if first_ps < 0:
         raise ValueError(f"first_edge must not be negative, got {first_edge!r}")
+    stagger_ps = _check_count("stagger_ps", stagger_ps, 0)
+    skew_ps = _check_count("skew_ps", skew_ps, 0)
+    if stagger_ps + skew_ps >= CLOCK_PERIOD_PS // 2:
+        raise ValueError("stagger and skew must stay within half a clock period")
     codes, signs = play(ftw, cycles, reset_cycles)
 
     names = [f"therm{line}" for line in range(LINES)] + ["sign"]
+    delays = [round(line * stagger_ps / LINES) for line in range(LINES + 1)]
+    events = {}
+    state = [0] * (LINES + 1)
+    for cycle, (code, sign) in enumerate(zip(codes, signs)):
+        launch = first_ps + cycle * CLOCK_PERIOD_PS + CLOCK_PERIOD_PS // 2
+        if not stagger_ps and not skew_ps:
+            events.setdefault(launch, {})
+        for line, bit in enumerate(thermometer(int(code)) + [int(sign)]):
+            if bit != state[line]:
+                events.setdefault(launch + delays[line] + skew_ps * bit, {})[line] = bit
+                state[line] = bit
+
     lines = ["* time " + " ".join(names)]
     lines.append("0p " + " ".join(["0s"] * (LINES + 1)))
-    for cycle, (code, sign) in enumerate(zip(codes, signs)):
-        time_ps = first_ps + cycle * CLOCK_PERIOD_PS + CLOCK_PERIOD_PS // 2
-        states = [f"{bit}s" for bit in thermometer(int(code))] + [f"{int(sign)}s"]
-        lines.append(f"{time_ps}p " + " ".join(states))
+    state = [0] * (LINES + 1)
+    for time_ps in sorted(events):
+        for line, bit in events[time_ps].items():
+            state[line] = bit
+        lines.append(f"{time_ps}p " + " ".join(f"{bit}s" for bit in state))
     return lines
 
 
-def write_table(path, ftw, cycles, first_edge, reset_cycles=0, command=None):
-    lines = table_lines(ftw, cycles, first_edge, reset_cycles)
+def write_table(path, ftw, cycles, first_edge, reset_cycles=0, command=None, stagger_ps=0, skew_ps=0):
+    lines = table_lines(ftw, cycles, first_edge, reset_cycles, stagger_ps, skew_ps)
     if command:
         # wrap long commands, because d_source reads at most 200 characters a line
         made_by = textwrap.wrap("made by: " + command, 150, break_on_hyphens=False)
@@ -175,13 +194,17 @@ def main(argv=None):
     parser.add_argument("--reset-cycles", type=int, default=0, help="cycles held in reset")
     parser.add_argument("--first-edge", type=float, required=True,
                         help="time of the first rising clock edge (s)")
+    parser.add_argument("--stagger-ps", type=int, default=0,
+                        help="spread of the lines' change times, sign line last (ps)")
+    parser.add_argument("--skew-ps", type=int, default=0, help="extra delay of every rising change (ps)")
     parser.add_argument("--out", required=True, help="table to write")
     args = parser.parse_args(argv)
 
     ftw = [(0, args.ftw)] + args.change if args.change else args.ftw
     command = "python3 -m mixdac.sequence " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
-        write_table(args.out, ftw, args.cycles, args.first_edge, args.reset_cycles, command)
+        write_table(args.out, ftw, args.cycles, args.first_edge, args.reset_cycles, command,
+                    args.stagger_ps, args.skew_ps)
     except ValueError as error:
         parser.exit(1, f"mixdac.sequence: error: {error}\n")
     return 0

@@ -75,7 +75,7 @@ def test_mix25_known_answer(tmp_path, monkeypatch, capsys):
     code, out, err = run_main(tmp_path, "mix25", monkeypatch, capsys)
     assert code == 0 and err == ""
     figures = parse(out)
-    assert list(figures) == ["gain_db", "hr3_db", "hr5_db", "power_mw", "x_vcm_mv"]
+    assert list(figures) == ["gain_db", "hr3_db", "hr5_db", "power_mw", "x_vcm_mv", "x_peak_mv"]
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
     assert figures["hr3_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["hr5_db"] == pytest.approx(60.0, abs=0.01)
@@ -90,9 +90,26 @@ def test_mix13_known_answer(tmp_path, monkeypatch, capsys):
     write_record(tmp_path, data)
     code, out, _ = run_main(tmp_path, "mix13", monkeypatch, capsys)
     figures = parse(out)
-    assert code == 0 and list(figures) == ["gain_db", "power_mw", "x_vcm_mv"]
+    assert code == 0 and list(figures) == ["gain_db", "power_mw", "x_vcm_mv", "x_peak_mv"]
     assert figures["gain_db"] == pytest.approx(20 * math.log10(5), abs=0.01)
     assert figures["x_vcm_mv"] == pytest.approx(-12.0, abs=0.001)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_x_peak_reads_a_narrow_spike(sign):
+    times = np.sort(np.append(uneven_times(3.7e-6), [2.0e-6 - 20e-12, 2.0e-6, 2.0e-6 + 20e-12]))
+    data = columns(times, [(937.5e3, 0.1)], x_offset=5e-3)
+    data["x"] = data["x"] + sign * 80e-3 * (np.abs(times - 2.0e-6) < 1e-12)
+    result = post.figures("mix25", data)
+    assert result["x_peak_mv"] == pytest.approx(80 + sign * 5, abs=0.001)
+    assert result["x_vcm_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_twenty_millivolt_tones_halve_the_gain():
+    data = columns(uneven_times(3.7e-6), [(937.5e3, 0.1), (625e3, 1e-3), (312.5e3, 1e-4)])
+    ten, twenty = post.figures("mix25", data), post.figures("mix25_tone20", data)
+    assert ten["gain_db"] - twenty["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert twenty["hr3_db"] == pytest.approx(ten["hr3_db"], abs=1e-9)
 
 
 def test_wanted_harmonics_miss_rejection_bins(tmp_path):

@@ -139,6 +139,29 @@ def test_written_table_matches_codes(tmp_path):
     assert np.all(np.diff(lines, axis=1) <= 0)
 
 
+def change_times(path, line):
+    times, rows = read_table(path)
+    return [(time, row[line]) for time, row, before in zip(times[1:], rows[1:], rows) if row[line] != before[line]]
+
+
+def test_staggered_table(tmp_path):
+    plain, staggered = tmp_path / "plain.txt", tmp_path / "staggered.txt"
+    sequence.write_table(plain, 8192, 40, 0)
+    sequence.write_table(staggered, 8192, 40, 0, stagger_ps=1300, skew_ps=150)
+    # line 0 rises once and moves by the skew alone; line 5 and the sign line toggle
+    for line, delay, bits in ((0, 0, {1}), (5, 500, {0, 1}), (13, 1300, {0, 1})):
+        expected = [(time + delay + 150 * bit, bit) for time, bit in change_times(plain, line)]
+        assert change_times(staggered, line) == expected
+        assert {bit for _, bit in expected} == bits
+    assert list(read_table(staggered)[1][-1]) == list(read_table(plain)[1][-1])
+
+
+@pytest.mark.parametrize("stagger, skew", [(-100, 0), (0, -5), (2000, 500), (1.5, 0)])
+def test_bad_stagger(tmp_path, stagger, skew):
+    with pytest.raises(ValueError):
+        sequence.write_table(tmp_path / "codes.txt", 8192, 8, 0, stagger_ps=stagger, skew_ps=skew)
+
+
 def test_first_edge_must_be_whole_picoseconds(tmp_path):
     with pytest.raises(ValueError):
         sequence.write_table(tmp_path / "codes.txt", 8192, 8, 2.5e-9 + 0.3e-12)

@@ -1,0 +1,37 @@
+mix25_stagger: mix25 with the code lines staggered by up to 1 ns, rising changes 150 ps late
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include fixture.spice
+.param vdd=1.8
+* xtrtol keeps the analog timestep control at its default, because ngspice lowers
+* trtol to 1 once xspice devices are present. nodes held only by leakage (a
+* disabled slice's inner nodes, the flip-flops' dynamic nodes) get a 1 tohm shunt,
+* without which the operating point fails at ff_cold, and ss_hot needs more than
+* 100 newton iterations. device bypass skips the evaluation of a device whose
+* terminals did not move, which the idle flip-flops and units allow.
+.option xtrtol=7 rshunt=1e12 itl1=1000 bypass=1
+
+vsup supply 0 {vdd}
+vreset reset_source 0 {vdd}
+
+* three tones of 10 mv open circuit through 50 ohm
+vtone1 rf_a 0 sin(0 10m 25.9375meg)
+vtone3 rf_b rf_a sin(0 10m 75.625meg)
+vtone5 rf_source rf_b sin(0 10m 125.3125meg)
+rrf rf_source rf 50
+
+.model codes d_source(input_file="$ROOT/build/tables/mix25_stagger.table")
+
+.save v(bbp) v(bbn) v(xdut.xcore.x) v(xdut.vcm) v(vdd) i(vsup)
+.control
+tran 0.2n 3.7u 0 0.2n
+let bbp = v(bbp)
+let bbn = v(bbn)
+let x = v(xdut.xcore.x)
+let vcm = v(xdut.vcm)
+let supply_v = v(vdd)
+let supply_i = -i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata record.txt bbp bbn x vcm supply_v supply_i
+.endc
+.end
