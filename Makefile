@@ -1,9 +1,9 @@
 PYTHON ?= python3
 TABLES := build/tables
 
-.PHONY: all tables layout picture test signoff mix25 mix5 crossed stagger tone-level clean
+.PHONY: all tables layout extracted picture test signoff mix25 mix5 crossed stagger tone-level clean
 
-all: tables layout
+all: tables layout extracted
 
 tables: $(TABLES)/mix25.table $(TABLES)/mix13.table $(TABLES)/startup.table $(TABLES)/mix5.table $(TABLES)/mix25_stagger.table
 
@@ -27,7 +27,7 @@ $(TABLES)/mix5.table: mixdac/sequence.py
 # reset held for the first microsecond
 $(TABLES)/startup.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
-	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 600 --reset-cycles 200 --first-edge 0 --out $@
+	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 400 --reset-cycles 200 --first-edge 0 --out $@
 
 layout: build/layout/core.gds
 
@@ -35,42 +35,49 @@ build/layout/core.gds: layout/core.py
 	@mkdir -p build/layout
 	$(PYTHON) layout/core.py $@
 
+# magic's extraction of the core, with each device's fingers put back together
+extracted: build/extracted/core_fingers.spice
+
+build/extracted/core_fingers.spice: build/layout/core.gds layout/fingers.py circuits/core.spice circuits/slice.spice circuits/driver.spice circuits/commutator.spice
+	signoff extract signoff/core.toml core -D fingers=
+	$(PYTHON) layout/fingers.py build/extracted/core.spice $@
+
 # the committed picture of the core
 picture: build/layout/core.gds layout/picture.py
 	$(PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
 
-test: tables layout
+test: tables layout extracted
 	$(PYTHON) -m pytest -q
 	@rm -f build/cpu.txt
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) /usr/bin/time -a -o build/cpu.txt -f "$$config %U %S" signoff run $$config || exit 1;; esac; done
 	@awk '{ minutes = ($$2 + $$3) / 60; total += minutes; printf "cpu minutes, signoff run %s: %.1f\n", $$1, minutes } END { printf "cpu minutes, all signoff runs: %.1f\n", total }' build/cpu.txt
 
-signoff: tables
+signoff: tables layout extracted
 	signoff run signoff/channel.toml
 
-mix25: tables
+mix25: tables layout extracted
 	signoff sim signoff/channel.toml mix25 --corner tt --samples 0
 
 # three tones at a 5 mhz lo, the low end of the band, at the fast cold corner
-mix5: tables
+mix5: tables layout extracted
 	mkdir -p runs
 	signoff sim signoff/channel.toml mix5 --corner ff_cold | tee runs/mix5_ff_cold.txt
 
 # block benches at the crossed corners, and one mixing run at the crossing
 # with the least gain; run by hand, outside CI, failures included
 CROSSED := sf fs ff_hot_low ss_cold_rc_low ff_cold_rc_high
-crossed: tables layout
+crossed: tables layout extracted
 	mkdir -p runs
 	( for bench in stability driver_timing core; do for corner in $(CROSSED); do \
 	    signoff sim benches/extra.toml $$bench --corner $$corner; done; done; \
 	  signoff sim benches/extra.toml mix13 --corner ss_cold_rc_low ) 2>&1 | tee runs/crossed.txt
 
 # mix25 variants of the design review's stagger and tone-level cases
-stagger: tables layout
+stagger: tables layout extracted
 	mkdir -p runs
 	signoff sim benches/extra.toml mix25_stagger --corner tt 2>&1 | tee runs/mix25_stagger_tt.txt
 
-tone-level: tables layout
+tone-level: tables layout extracted
 	mkdir -p runs
 	for corner in tt ss_hot; do signoff sim benches/extra.toml mix25_tone20 --corner $$corner 2>&1 | tee runs/mix25_tone20_$$corner.txt; done
 

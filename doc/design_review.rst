@@ -178,3 +178,44 @@ A second reading of the plan, again without simulation, added two cases.
      - pending (``sequencer-rtl``, ``sequencer-flow``); the retiming
        flip-flop's sampling window, 0 to 220 ps after the clock pin edge at
        tt and ss_cold, is measured by hand with the driver bench.
+
+The gate-bias bypass (a switch across R_bias, closed while reset is asserted,
+with R_bias back at 100 kOhm and a reset input on the channel) was reviewed on
+its own. The reviewer ran small ngspice decks of the self-bias with the switch
+at every corner; the whole start-up bench was not run in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Switches of W = 1 um measure 12.7 kOhm at tt and 125 kOhm at ss_cold,
+       above 1 MOhm below 1.4 V of supply. With reset released at the end
+       of a 1 us ramp, g is 0.19 to 0.38 V below vcm and takes 21 to 27 us
+       to come within 10 mV through 100 kOhm; meanwhile each enabled slice
+       pushes 0.15 to 0.2 mA into x.
+     - serious
+     - switches of W = 20 um (about 6 kOhm at ss_cold by scaling).
+     - startup at every corner (g against vcm).
+   * - R3-2
+     - vcm trails the supply: at ss_cold it is 0.722 V at the end of a 1 us
+       ramp and 0.765 V 50 ns later, so g released at 1 us is 40 mV low and
+       needs 14.6 us.
+     - serious
+     - the start-up bench ramps the supply in 0.5 us and releases reset at
+       1 us, and the datasheet's reset must outlast the supply ramp.
+     - startup at every corner.
+   * - R3-3
+     - The start-up script judged g against the mean of its own last 0.5 us,
+       so a 6 us tail in a 3 us record read as settled (2.47 us at tt with g
+       245 mV below vcm).
+     - serious
+     - g is judged against vcm, and a record still drifting at its end is
+       refused.
+     - ``tests/test_settle.py`` (a 0.28 V tail of 6 us in 3 us and a g that
+       ends 30 mV off vcm must fail); startup at every corner.

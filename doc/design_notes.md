@@ -162,3 +162,102 @@ than a worst case. The budget's linear sum is then 33.9 dB against the 34 dB
 bar, while its root sum of squares is 40.3 dB. The seeds were not changed
 after the result was seen. The transistor mismatch run at tt (8 samples) reads
 41.7 dB at worst. The units' own g_u spread was not measured.
+
+## Rejection at ss_hot set by the commutator's on-resistance
+
+At ss_hot the channel's HR3 at 25 MHz was 36.2 dB, and the core bench (the
+core alone, with its gate held 10 mV either side of vcm and its outputs held at
+vcm) gave 37.6 dB on the schematic. The core bench's waveform separated the
+budget's lines: the mean weight in the code-12 samples was 2.303 times that in
+the code-5 samples instead of 2.4, and a staircase with those measured weights
+and ideal edges gave 37.7 dB for HR3 and 41.9 dB for HR5, against 37.6 and
+41.5 dB from the full waveform. Timing, pulse error and the sign gap therefore
+cost almost nothing at ss_hot. The weights fall with the number of units on
+because the units' output conductance works against the commutator's
+on-resistance (alpha near 0.006 at ss_hot, about 60 ohm at a gate drive of
+0.8 V). The commutator switches went from W = 40 to W = 80 um, which took the
+core bench's HR3 at ss_hot to 41.8 dB on the schematic.
+
+## Sign line late once the commutator was doubled
+
+The doubled switches doubled the sign last stage, whose inputs then loaded the
+sign line's front stages twice as much. The sign edges came 57 to 93 ps later
+than the unit edges at ss_hot and the spread read 103 ps. Doubling only the
+front stages made it worse (125 ps), because the flip-flop's output then drove
+twice the gate. The sign line's driver is now the unit driver at twice the
+width throughout (`strength=2`), so every node sees the same ratio of drive to
+load, and the inverter that delays q_b in the sign last stage was doubled with
+its load. The spread is 7 to 14 ps over the locked corners, and the both-off
+time at the falling sign edge 29 ps at ss_cold. Note that the sign flip-flop
+now puts twice a unit's load on the local clock line.
+
+## Last stages slow against the drawn wiring
+
+The schematic carried 2 fF on each en and en_b line. The extracted core gives
+8 to 9 fF, a third of it to the rails beside the drain stripes, and 12 to
+14 fF on sp and sn. With those loads in the driver bench the en rise took
+71 ps at ss_cold against the 60 ps row. The unit last stage went from
+3.3/6/13.5/1.7 um to 5/8/17/2.6 um, keeping its skew, which brought the ramps
+to at most 53 ps and the pulse error to within 10 ps at every corner. The
+driver bench now loads the lines with the extracted figures.
+
+## Sign stage torn in the drawn core
+
+After the resize the sign stage's NMOS of sn had two fingers, but the vss track
+in the layout script still stopped at the first source stripe. The second
+stripe floated, LVS split sn and put a gate on s_b, and DRC found the via with
+no metal over it. The track now runs to the last stripe, as on the other side.
+
+## Gate-bias bypass too weak to hold g at reset
+
+The first proposal for the reset bypass across R_bias used 1 um switches. The
+design review measured 125 kOhm for them at ss_cold, more than R_bias itself,
+and left g 0.19 to 0.38 V below vcm at release with 21 to 27 us to settle
+through 100 kOhm. The switches are now 20 um wide. vcm itself trails a 1 us
+supply ramp by 40 mV at ss_cold when reset is released at its end, so the
+start-up bench ramps the supply in 0.5 us and releases reset at 1 us, and the
+datasheet's reset must outlast the supply ramp.
+
+## Start-up settling judged against the signal's own end
+
+The start-up post script compared g with the mean of its own last 0.5 us. A
+6 us tail in a 3 us record looks flat there and read as settled. g is now
+judged against vcm, and a record whose LO-period average still drifts at its
+end (a tail as slow as twice the record would still move more than 10 mV) is
+refused as not settled.
+
+## Sign-off run too long for two cores
+
+The sign-off run held about 92 simulated microseconds and cost about 245
+core-minutes, which on a 2-core machine exceeds CI's 120 minutes. Each lever
+below was measured on the channel at tt and ss_hot before it was kept, on the
+design as it stood before the commutator was resized (schematic core), with one
+ngspice per run and seven to nine runs sharing the 8 cores. Figures are gain,
+HR3 and HR5 in dB, and the CPU seconds of the run.
+
+| Run | tt | ss_hot | CPU, ss_hot |
+|---|---|---|---|
+| mix25 as it was: 0.5 us settling, 4 us record, LO + 750, 3 LO + 500, 5 LO + 250 kHz | 17.53, 41.89, 46.30 | 15.26, 36.51, 40.55 | 872 s |
+| 3.2 us record, LO + 937.5, 3 LO + 625, 5 LO + 312.5 kHz | 17.53, 42.23, 46.27 | 15.25, 36.56, 40.06 | 733 s |
+| the same with device bypass (`bypass=1`) | 17.53, 42.31, 46.18 | 15.25, 36.54, 39.83 | 651 s |
+| the same with `reltol=2e-3` | 17.53, 41.83, 46.12 | 15.23, 37.07, 35.64 | 682 s |
+| the same with `reltol=2e-3` and device bypass | 17.53, 42.06, 45.99 | 15.22, 38.31, 38.83 | 569 s |
+| the same with sky130_fd_sc_hd__buf_1 code buffers | | 15.25, 36.94, 40.70 | 712 s |
+| mix13 as it was: 2 us record, LO + 500 kHz | 17.70 | 15.43 | 521 s |
+| mix13 with one period of LO + 800 kHz (1.25 us) | 17.70 | 15.43 | 391 s |
+
+The shorter mix13 record moved the gain by 0.002 dB and was kept. Device bypass
+moved every figure by 0.23 dB or less against the 3.2 us record and was kept.
+reltol moved HR5 at ss_hot by 4.4 dB and the smaller code buffers moved it by
+0.65 dB, so neither was kept. The 3.2 us record kept the gain within 0.01 dB
+but moved HR3 at tt by 0.34 dB and HR5 at ss_hot by 0.50 dB, beyond the 0.3 dB
+that a lever was allowed. Shifting the window within one record shows how
+finely these figures resolve: in the 4 us record at ss_hot, a start at 0.2,
+0.3, 0.4 or 0.5 us gives HR3 from 36.18 to 36.51 dB, and in the 3.2 us record
+from 36.44 to 36.68 dB. The shorter record was kept, with that shift of HR5 at
+ss_hot recorded here, because without it the mixing runs alone exceed the
+budget. Its three offsets still land the wanted tone's HD2 and HD3
+(1.875 and 2.8125 MHz) off the rejection bins.
+
+The start-up run was cut from 6 to 3 us by the gate-bias bypass, which holds g
+at vcm while reset is asserted, so no R_bias C_ac settling is left to record.
