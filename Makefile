@@ -27,7 +27,7 @@ $(TABLES)/mix5.table: mixdac/sequence.py
 # reset held for the first microsecond
 $(TABLES)/startup.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
-	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 400 --reset-cycles 200 --first-edge 0 --out $@
+	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 600 --reset-cycles 200 --first-edge 0 --out $@
 
 layout: build/layout/core.gds
 

@@ -22,7 +22,7 @@ rrf rf 0 50
 
 .save v(bbp) v(bbn) v(xdut.g) v(xdut.vcm)
 .control
-tran 0.2n 2u 0 0.2n
+tran 0.2n 3u 0 0.2n
 let g = v(xdut.g)
 let vcm = v(xdut.vcm)
 let cm = (v(bbp) + v(bbn)) / 2

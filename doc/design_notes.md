@@ -261,3 +261,16 @@ budget. Its three offsets still land the wanted tone's HD2 and HD3
 
 The start-up run was cut from 6 to 3 us by the gate-bias bypass, which holds g
 at vcm while reset is asserted, so no R_bias C_ac settling is left to record.
+
+## R_bias of 100 kOhm left the gate charge step unsettled
+
+With the reset bypass in place R_bias went back to 100 kOhm for its noise at
+6.78 MHz. The mixing benches then read x 135 mV above vcm at ff_cold, with HR3
+at a 5 MHz LO down to 22.6 dB, and one mismatch sample at ss_hot (a run that no
+row holds) sat with x 430 to 470 mV above vcm and the OTA's input pair cut off,
+at -6 dB of gain. The record showed x - vcm falling with a time constant of
+several microseconds: once the units start switching, their average gate
+charge steps g away from vcm (about 9 mV at ff_cold), and 100 kOhm against
+C_ac takes 6 us to return it. The bypass helps only while reset is asserted,
+before the units switch. R_bias is back at 12 kOhm (0.7 us), and its noise at
+6.78 MHz stays on the pending list.
