@@ -38,8 +38,11 @@ that covers it. Pending keys are listed in ``signoff/pending``.
      - serious
      - 14 identical retiming flip-flops on one local clock line in the
        channel.
-     - driver_timing at every corner; the staggered-line mix25 variant is
-       pending (``stagger``).
+     - driver_timing at every corner; the staggered-line mix25 variant
+       (``make stagger``, ``runs/mix25_stagger_tt.txt``) read a gain within
+       0.01 dB and HR3 0.13 dB higher, but HR5 2.5 dB lower (43.5 against
+       46.0 dB) than mix25 at tt in the CI run of fcc9581, beyond the case's
+       0.3 dB; listed as a miss (``stagger``).
    * - DR4
      - The slices' own switching widens the 90-degree window by 90 to 110 ps
        at ss_hot.
@@ -80,7 +83,12 @@ that covers it. Pending keys are listed in ``signoff/pending``.
        the OTA output, which slews.
      - serious
      - C_bb at least 5 C_f, tones of 10 mV.
-     - mix25 at every corner; the 20 mV variant is pending (``tone-level``).
+     - mix25 at every corner; the 20 mV variant (``make tone-level``,
+       ``runs/mix25_tone20_*.txt``) at tt read the gain 0.01 dB lower, HR3
+       0.02 dB and HR5 0.35 dB higher than with 10 mV in the CI run of
+       fcc9581. At ss_hot the gain moved 0.02 dB and
+       HR3 0.22 dB, but HR5 rose by 1.22 dB (41.06 against 39.84 dB), just
+       beyond the case's 1 dB; listed as a miss (``tone-level``).
    * - DR10
      - At ss_cold x sits near 0.73 V, a PMOS switch there is off and
        complementary drive leaves both NMOS off for 70 to 90 ps.
@@ -219,3 +227,56 @@ at every corner; the whole start-up bench was not run in that review.
        refused.
      - ``tests/test_settle.py`` (a 0.28 V tail of 6 us in 3 us and a g that
        ends 30 mV off vcm must fail); startup at every corner.
+
+A review of the channel as first built, with runs on the schematic core,
+found four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The sign-off run held about 92 simulated microseconds, about 265
+       core-minutes, or 130 minutes on a 2-core machine against CI's 120.
+     - serious
+     - shorter coherent records (3.2 us for mix25 and mix5, 1.25 us for
+       mix13), device bypass, a start-up of 3 us with the gate-bias bypass,
+       and the drawn core's fingers merged in simulation.
+     - the CPU minutes that ``.ci/run`` prints for each configuration; 190.8
+       in the clean-clone run of fcc9581, so the row stays pending
+       (``ci-time``).
+   * - R4-2
+     - HR3 at 25 MHz at ss_hot was 36.2 dB, and 35.1 to 37.0 dB over 8
+       mismatch seeds there, against 34 dB; extraction would take more.
+     - serious
+     - the core bench showed the code-12 weights 4 % below the code-5
+       weights at ss_hot, set by the units' output conductance against the
+       commutator's on-resistance; the commutator switches were doubled
+       (design notes).
+     - mix25 at every corner (39.2 dB worst, ss_hot, extracted core); the
+       core row at tt, ss_hot and ff_cold; mix25 at ss_hot with 8 mismatch
+       samples, run once (``runs/mix25_ss_hot_mismatch.txt``): HR3 38.9 to
+       39.9 dB and HR5 39.5 to 41.5 dB.
+   * - R4-3
+     - x - vcm showed spikes of -80 and +50 mV at the sign edges at ss_hot,
+       where the units' output conductance turns them into current.
+     - minor
+     - none beyond the commutator's break-before-make timing: a spike lasts
+       about the both-off time (under 30 ps), and the core bench, which
+       includes the commutator's charge and gap, reads 41.4 dB at ss_hot.
+     - mix25 prints the peak of x - vcm within its window (``x_peak_mv``,
+       34.5 to 67.5 mV over the locked corners in fcc9581); the core row.
+   * - R4-4
+     - R_bias of 10 kOhm against 50 ohm and C_ac (394 ohm at 6.78 MHz) adds
+       noise at the 6.78 MHz channel, which the noise bench never read.
+     - minor
+     - the noise bench also runs the front end at 13.56 and 6.78 MHz and
+       combines each with its own channel's code weights; R_bias's fix is
+       open.
+     - noise bench (``rbias_share_6m78`` 0.058 and ``nf_dsb_6m78_db``
+       9.83 dB in fcc9581); pending (``rbias-noise``).

@@ -63,7 +63,68 @@ it matches the schematic and holds Magic's capacitance.
 
 ## Results
 
-@@RESULTS@@
+All figures in this section come from one clean-clone run of `.ci/run` on
+commit fcc9581, which ran `signoff run` on `signoff/channel.toml` (SIGNOFF
+OPEN: every transistor row met, the model and sequencer rows open) and on
+`signoff/core.toml` (SIGNOFF PASS). Every channel bench that holds the core
+simulates it from its extracted layout (C-only, fingers merged), and the other
+blocks from their schematics with junction areas. The worst value over the row's corners is
+given, with the range over all of them.
+
+| Row | Limit | Worst | At | Range |
+|---|---|---|---|---|
+| HR3, 25 MHz LO | at least 34 dB | 39.2 dB | ss_hot | 39.2 to 44.6 |
+| HR5, 25 MHz LO | at least 34 dB | 39.8 dB | ss_hot | 39.8 to 46.6 |
+| HR3, mismatch, 8 samples at tt | at least 30 dB | 43.8 dB | sample 6 | 43.8 to 46.2 |
+| HR5, mismatch, 8 samples at tt | at least 30 dB | 45.2 dB | sample 3 | 45.2 to 47.5 |
+| Conversion gain, 25 MHz LO | 12 to 24 dB | 15.3 dB | ss_cold | 15.3 to 19.6 |
+| Analog power, 25 MHz LO | at most 12 mW | 4.66 mW | tt | |
+| Conversion gain, 13.56 MHz channel, tt | 12 to 24 dB | 17.8 dB | tt | |
+| Conversion gain, 13.56 MHz channel | 12 to 24 dB | 15.5 dB | ss_cold | 15.5 to 19.7 |
+| OTA differential phase margin | at least 55 deg | 72.1 deg | ff_cold | 72.1 to 77.2 |
+| CMFB phase margin | at least 45 deg | 90.0 deg | ff_cold | 90.0 to 95.0 |
+| Start-up to within 10 mV | at most 100 us | 0.88 us | ss_cold | 0.57 to 0.88 |
+| DSB noise figure, 25 MHz, estimate from .noise (stretch) | at most 10 dB | 9.75 dB | tt | |
+| HR3, 5 MHz LO (project row) | at least 28 dB | 30.5 dB | ff_cold | |
+| HR5, 5 MHz LO (project row) | at least 28 dB | 36.6 dB | ff_cold | |
+| Unit pulse error (project row) | within 20 ps | 9.2 ps | ss_cold | -1.2 to 9.2 |
+| Unit and sign edge spread (project row) | at most 40 ps | 13.8 ps | ss_hot | 6.6 to 13.8 |
+| Commutator gap, rising and falling sign (project rows) | within 40 ps | 28.8 ps | ss_cold | 0.6 to 28.8 |
+| Last-stage ramp (project row) | at most 60 ps | 53.2 ps | ss_hot | 27.9 to 53.2 |
+| OTA tail Vds - Vdsat (project row) | at least 100 mV | 158 mV | ss_cold | 158 to 502 |
+| x - vcm, corners (project row) | within 100 mV | 11.9 mV | ss_cold | -9.7 to 11.9 |
+| x - vcm, mismatch (project row) | within 100 mV | -24.5 mV | tt sample 2 | -24.5 to -0.7 |
+| R_bias share of front-end noise at 25 MHz (project row) | at most 0.01 | 0.0055 | tt | |
+
+The driver-timing rows come from the driver bench, whose slices and commutator
+are schematics loaded with the wiring capacitance of the extracted core. The
+core's own row, in `signoff/core.toml` at tt, ss_hot and ff_cold, is the worse
+of HR3 and HR5 of the core's conversion waveform at a 25 MHz LO: 41.4 dB at
+ss_hot (41.4 to 50.9, at least 34). DRC is clean in KLayout and Magic, LVS
+matches, and both planted faults (an x via left out of one unit, and the CMFB
+inputs swapped) were caught.
+
+The noise estimate of the same run is 9.75 dB at a 25 MHz LO, 9.63 dB at the
+13.56 MHz channel and 9.83 dB at the 6.78 MHz channel, with R_bias at 0.5 %,
+1.6 % and 5.8 % of the front end's noise.
+
+| Bench | Runs | Time of one run | In all |
+|---|---|---|---|
+| mix25 | 4 corners and 8 mismatch samples | 9.1 to 11.1 min | 123 min |
+| startup | 4 | 7.0 to 7.5 min | 29 min |
+| mix13 | 4 | 5.1 to 7.0 min | 23 min |
+| mix5 | 1 | 10.6 min | 11 min |
+| core (core configuration) | 3 | 1.2 to 1.4 min | 4 min |
+| noise, driver timing, stability | 9 | under 0.6 min | 1.4 min |
+
+The run times are those of each ngspice run in that CI run, with 8 running in
+parallel on 8 cores. `.ci/run` printed 186.6 CPU minutes for the channel's
+configuration and 4.2 for the core's, 190.8 in all, and took 33 minutes. That
+is over the 160 core-minutes that fit two cores, and the row stays on the
+pending list with the levers tried (see the design notes).
+
+Rows not met, and parts of the specification not built yet, are listed in
+`signoff/pending`, which CI prints.
 
 ## Setting up and running
 
@@ -95,6 +156,7 @@ Runs made by hand outside CI, each recorded in `runs/`:
 | `make stagger` | mix25 at tt with the code lines spread over 1 ns and rising changes 150 ps late |
 | `make tone-level` | mix25 at tt and ss_hot with tones of 20 mV |
 | `make mix5` | three tones at a 5 MHz LO at ff_cold |
+| `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | mix25 at ss_hot with the mismatch samples, a run that no row holds |
 | `make picture` | the layout picture in `doc/` |
 
 ## Files

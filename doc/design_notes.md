@@ -274,3 +274,62 @@ charge steps g away from vcm (about 9 mV at ff_cold), and 100 kOhm against
 C_ac takes 6 us to return it. The bypass helps only while reset is asserted,
 before the units switch. R_bias is back at 12 kOhm (0.7 us), and its noise at
 6.78 MHz stays on the pending list.
+
+## The drawn core slowed every channel run
+
+Magic extracts each gate stripe as a device, so the drawn core came back as 278
+devices against 122 in its schematic, and a 0.3 us mix25 run at tt took 70 s
+of CPU against 46 s once each device's fingers were put back together
+(`layout/fingers.py`, the same time points and iterations, a third less load
+time). The configurations simulate the merged netlist, which signoff matches
+against the schematic.
+
+The clean-clone CI run of fcc9581, with every lever above, printed 190.8 CPU
+minutes for the two configurations (123 of them in the twelve mix25 runs), with
+8 runs sharing the 8 cores. Three levers were recorded: the shorter records with
+device bypass, the start-up bypass, and the merged fingers. The run is still
+over the 160 core-minutes that fit two cores and stays on the pending list.
+Shorter settling before the records (0.3 instead of 0.5 us) moved HR3 at ss_hot
+by up to 0.33 dB in the old records and was not taken.
+
+## Rejection at a 5 MHz LO against a 31 dB target
+
+At a 5 MHz LO at ff_cold the slices' output conductance works against the
+ripple across the commutated C_bb, which is five times larger there than at
+25 MHz (finding R2-1). Three attempts were recorded against a margin target of
+31 dB, each from one mix5 run at ff_cold:
+
+| Attempt | HR3, HR5 at 5 MHz | Cost |
+|---|---|---|
+| commutator switches doubled (kept, for 25 MHz) | 30.5, 36.6 dB (CI run of fcc9581) | none at 5 MHz, where on-resistance is not the limit |
+| C_bb of 200 pF a side | 33.2, 38.1 dB | OTA phase margin 58.8 deg at ff_cold (72.1 with 100 pF), noise figure estimate 10.6 dB at tt, twice the C_bb area |
+| C_bb of 150 pF a side | 32.0, 37.5 dB | phase margin 64.1 deg at ff_cold, noise figure estimate 10.15 dB at tt |
+
+A larger C_bb raises the OTA's noise gain at the baseband and lowers its phase
+margin, and 150 pF already takes the noise figure past the specification's
+10 dB stretch row. C_bb stays at 100 pF, and the 5 MHz figure (30.5 dB against
+28 dB, the specification's in-band bar) stays on the pending list against the
+31 dB target.
+
+## HR5 moved by the tone level and the code-line stagger
+
+The 20 mV variant of mix25 moved HR5 at ss_hot by +1.2 dB, and the staggered
+variant moved HR5 at tt by -2.5 dB, while gain and HR3 moved by 0.22 dB or less.
+The fifth-harmonic tone sits on the lowest bin of the 3.2 us record
+(312.5 kHz), where a drift of the output over the record (the gate bias and
+the OTA's inputs still settling from the operating point) would leak in through
+the rectangular window. That cause fits the figures moving by up to 0.3 dB with
+the window's start in one record, but no run has confirmed it. Neither
+variant's rows were missed (HR5 41.1 and 43.5 dB), and both cases stay listed
+as misses.
+
+## False operating point in the mismatch runs
+
+With the reset line, the bypass and the extracted core in the channel, the
+operating point of the mismatch samples at ss_hot failed dynamic gmin stepping
+and true gmin stepping then settled on a false solution: rst_n at 0.77 V, the
+local clock line at 0.66 V, iref at 0.01 V and the baseband outputs at 1.25 V.
+ngspice accepted it, and the transient took about 2.5 us to recover, which left
+HR3 at 25 dB in the record. The fixture now gives rst_n, the inverted reset,
+the clock line, iref, vcm and g their starting values, and the operating point
+of every tt mismatch sample and of the ss_hot samples converges directly.

@@ -1,0 +1,19 @@
+# Recorded runs
+
+Each file is the output of a make target, run by hand outside CI, as it printed
+it. Failures are kept as they came.
+
+| File | Made by | Circuits and benches of |
+|---|---|---|
+| crossed.txt | `make crossed` | fcc9581, less the fixture's last operating-point starting values, which only mix13 uses |
+| mix5_ff_cold.txt | `make mix5` | fcc9581 |
+| mix25_stagger_tt.txt | `make stagger` | fcc9581 |
+| mix25_tone20_tt.txt, mix25_tone20_ss_hot.txt | `make tone-level` | fcc9581 |
+| mix25_ss_hot_mismatch.txt | `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | fcc9581 |
+
+Every row of the crossed-corner run was met: the stability, driver-timing and
+core benches at sf, fs, ff at 125 C and 1.62 V, ss at -40 C and 1.62 V with res
+and cap low, and ff at -40 C and 1.98 V with res and cap high, and mix13 at the
+ss crossing, where the gain is lowest (12.98 dB against 12). The lowest core
+rejection came at fs (39.4 dB), where the slow NMOS commutator has the most
+on-resistance.
