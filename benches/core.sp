@@ -6,8 +6,8 @@ core: effective conversion waveform of the core at a 25 mhz lo
 .include ../circuits/core.spice
 .param vdd=1.8
 .param dv=0.01
-* as in the mixing benches: xtrtol restores the analog timestep control that
-* xspice devices lower, rshunt holds a disabled slice's floating inner nodes
+* xtrtol restores the analog timestep control that xspice devices lower, and
+* rshunt holds a disabled slice's floating inner nodes, as in the mixing benches
 .option xtrtol=7 rshunt=1e12
 
 vsup vdd 0 {vdd}

@@ -9,6 +9,14 @@
 .include ../circuits/baseband.spice
 .include ../circuits/channel.spice
 
+* xtrtol keeps the analog timestep control at its default, because ngspice lowers
+* trtol to 1 once xspice devices are present. nodes held only by leakage (a
+* disabled slice's inner nodes, the flip-flops' dynamic nodes) get a 1 tohm shunt,
+* without which the operating point fails at ff_cold, and ss_hot needs more than
+* 100 newton iterations. device bypass skips the evaluation of a device whose
+* terminals did not move, which the idle flip-flops and units allow.
+.option xtrtol=7 rshunt=1e12 itl1=1000 bypass=1
+
 * bond wire
 rsup supply supply_r 0.5
 lsup supply_r vdd 1n

@@ -2,13 +2,6 @@ mix25_stagger: mix25 with the code lines staggered by up to 1 ns, rising changes
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
 .param vdd=1.8
-* xtrtol keeps the analog timestep control at its default, because ngspice lowers
-* trtol to 1 once xspice devices are present. nodes held only by leakage (a
-* disabled slice's inner nodes, the flip-flops' dynamic nodes) get a 1 tohm shunt,
-* without which the operating point fails at ff_cold, and ss_hot needs more than
-* 100 newton iterations. device bypass skips the evaluation of a device whose
-* terminals did not move, which the idle flip-flops and units allow.
-.option xtrtol=7 rshunt=1e12 itl1=1000 bypass=1
 
 vsup supply 0 {vdd}
 vreset reset_source 0 {vdd}

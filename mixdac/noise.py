@@ -24,8 +24,8 @@ FRONT_END_SOURCE = "rrfb"
 GATE_BIAS = "r.xbias.xbias."
 PARTS = re.compile(r"(_1overf|_thermal|\.(rs|rg|rd|rbsb|rbps|rbpd|rbpb|rbdb|igs|igd|igb|id|1overf|flicker|shot))$")
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-# front-end run suffix, tuning word and the figures' suffix
-CHANNELS = (("", budget.LO_WORD, ""), ("_13m56", 4443, "_13m56"), ("_6m78", 2222, "_6m78"))
+# suffix of the front-end run and of its figures, and the channel's tuning word
+CHANNELS = (("", budget.LO_WORD), ("_13m56", 4443), ("_6m78", 2222))
 
 
 def read_values(path):
@@ -114,7 +114,7 @@ def run(directory):
     need(base["base"], "onoise_spectrum", base_files["base"])
 
     result = {}
-    for suffix, ftw, figure in CHANNELS:
+    for suffix, ftw in CHANNELS:
         front_file = os.path.join(directory, f"front{suffix}.txt")
         gain_file = os.path.join(directory, f"front_gain{suffix}.txt")
         front = read_values(front_file)
@@ -123,11 +123,11 @@ def run(directory):
         if front_gain <= 0 or base_gain <= 0:
             raise RecordError("a gain of the noise runs is not positive")
         channel = noise_figure(front, front_gain, base["base"], base_gain, ftw)
-        if not figure:
+        if not suffix:
             result.update(channel)
         else:
-            result[f"nf_dsb{figure}_db"] = channel["nf_dsb_db"]
-            result[f"rbias_share{figure}"] = channel["rbias_share"]
+            result[f"nf_dsb{suffix}_db"] = channel["nf_dsb_db"]
+            result[f"rbias_share{suffix}"] = channel["rbias_share"]
     return result
 
 
