@@ -121,7 +121,9 @@ The run times are those of each ngspice run in that CI run, with 8 running in
 parallel on 8 cores. `.ci/run` printed 186.6 CPU minutes for the channel's
 configuration and 4.2 for the core's, 190.8 in all, and took 33 minutes. A
 second clean-clone run, of c8a19c1 beside the locked limits (lock check
-passed), gave the same figures and printed 195.5 CPU minutes in 34 minutes.
+passed), gave the same figures and printed 195.5 CPU minutes in 34 minutes,
+and a third, of e8b02f7, whose benches take their simulator options from the
+shared fixture, gave the same figures again and printed 196.9.
 That is over the 160 core-minutes that fit two cores, and the row stays on the
 pending list with the levers tried (see the design notes).
 
