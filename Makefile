@@ -1,11 +1,11 @@
 PYTHON ?= python3
 TABLES := build/tables
 
-.PHONY: all tables layout extracted picture test signoff mix25 mix5 crossed stagger tone-level clean
+.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune sequencer flow clean
 
-all: tables layout extracted
+all: tables rtl layout extracted
 
-tables: $(TABLES)/mix25.table $(TABLES)/mix13.table $(TABLES)/startup.table $(TABLES)/mix5.table $(TABLES)/mix25_stagger.table
+tables: $(TABLES)/mix25.table $(TABLES)/mix25_stagger.table
 
 $(TABLES)/mix25.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
@@ -16,18 +16,12 @@ $(TABLES)/mix25_stagger.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
 	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 920 --first-edge 0 --stagger-ps 1000 --skew-ps 150 --out $@
 
-$(TABLES)/mix13.table: mixdac/sequence.py
-	@mkdir -p $(TABLES)
-	$(PYTHON) -m mixdac.sequence --ftw 4443 --cycles 520 --first-edge 0 --out $@
+# the sequencer as the channel benches run it through d_cosim
+rtl: build/rtl/sequencer.vvp
 
-$(TABLES)/mix5.table: mixdac/sequence.py
-	@mkdir -p $(TABLES)
-	$(PYTHON) -m mixdac.sequence --ftw 1638 --cycles 920 --first-edge 0 --out $@
-
-# reset held for the first microsecond
-$(TABLES)/startup.table: mixdac/sequence.py
-	@mkdir -p $(TABLES)
-	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 600 --reset-cycles 200 --first-edge 0 --out $@
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 layout: build/layout/core.gds
 
@@ -46,40 +40,53 @@ build/extracted/core_fingers.spice: build/layout/core.gds layout/fingers.py circ
 picture: build/layout/core.gds layout/picture.py
 	$(PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
 
-test: tables layout extracted
+test: tables rtl layout extracted
 	$(PYTHON) -m pytest -q
 	@rm -f build/cpu.txt
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) /usr/bin/time -a -o build/cpu.txt -f "$$config %U %S" signoff run $$config || exit 1;; esac; done
 	@awk '{ minutes = ($$2 + $$3) / 60; total += minutes; printf "cpu minutes, signoff run %s: %.1f\n", $$1, minutes } END { printf "cpu minutes, all signoff runs: %.1f\n", total }' build/cpu.txt
 
-signoff: tables layout extracted
+# the sequencer's testbench and reset test in Icarus
+sequencer:
+	$(PYTHON) -m mixdac.logic
+
+# the sequencer through the stock OpenROAD flow, timed at three corners
+flow:
+	bash flow/run.sh
+
+signoff: tables rtl layout extracted
 	signoff run signoff/channel.toml
 
-mix25: tables layout extracted
+mix25: tables rtl layout extracted
 	signoff sim signoff/channel.toml mix25 --corner tt --samples 0
 
 # three tones at a 5 mhz lo, the low end of the band, at the fast cold corner
-mix5: tables layout extracted
+mix5: tables rtl layout extracted
 	mkdir -p runs
 	signoff sim signoff/channel.toml mix5 --corner ff_cold | tee runs/mix5_ff_cold.txt
 
 # block benches at the crossed corners, and one mixing run at the crossing
 # with the least gain; run by hand, outside CI, failures included
 CROSSED := sf fs ff_hot_low ss_cold_rc_low ff_cold_rc_high
-crossed: tables layout extracted
+crossed: tables rtl layout extracted
 	mkdir -p runs
 	( for bench in stability driver_timing core; do for corner in $(CROSSED); do \
 	    signoff sim benches/extra.toml $$bench --corner $$corner; done; done; \
 	  signoff sim benches/extra.toml mix13 --corner ss_cold_rc_low ) 2>&1 | tee runs/crossed.txt
 
 # mix25 variants of the design review's stagger and tone-level cases
-stagger: tables layout extracted
+stagger: tables rtl layout extracted
 	mkdir -p runs
 	signoff sim benches/extra.toml mix25_stagger --corner tt 2>&1 | tee runs/mix25_stagger_tt.txt
 
-tone-level: tables layout extracted
+tone-level: tables rtl layout extracted
 	mkdir -p runs
 	for corner in tt ss_hot; do signoff sim benches/extra.toml mix25_tone20 --corner $$corner 2>&1 | tee runs/mix25_tone20_$$corner.txt; done
+
+# the 13.56 mhz channel after a retune from 25 mhz without reset, against mix13
+retune: tables rtl layout extracted
+	mkdir -p runs
+	for bench in mix13_retune mix13; do signoff sim benches/extra.toml $$bench --corner tt 2>&1; done | tee runs/mix13_retune_tt.txt
 
 clean:
 	rm -rf build

@@ -21,17 +21,14 @@
 rsup supply supply_r 0.5
 lsup supply_r vdd 1n
 
-* clock through 50 ohm
-vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
+* clock through 50 ohm, rising half a period away from the reset release times
+vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 rclk clk_source clk 50
 
 iiref vdd iref 10u
 
-* code lines through buffers on their own supply
+* code lines through buffers on their own supply, from sequencer.spice or table.spice
 vlines vlines 0 {vdd}
-acodes [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 dsign] codes
-.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
-abridge [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 dsign] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 asign] bridge
 xbuf0 a0 0 0 vlines vlines therm0 sky130_fd_sc_hd__buf_2
 xbuf1 a1 0 0 vlines vlines therm1 sky130_fd_sc_hd__buf_2
 xbuf2 a2 0 0 vlines vlines therm2 sky130_fd_sc_hd__buf_2
@@ -55,7 +52,7 @@ xbufreset reset_source 0 0 vlines vlines rst_n sky130_fd_sc_hd__buf_2
 * reset line, the clock line and iref at mid-supply, so those are set too.
 .nodeset v(xdut.xbaseband.xota.d1)=0.8 v(xdut.xbaseband.xota.d2)=0.8 v(xdut.xbaseband.xota.cmc)=0.8
 .nodeset v(bbp)=0.9 v(bbn)=0.9 v(xdut.inp)=0.9 v(xdut.inn)=0.9
-.nodeset v(rst_n)={vdd} v(xdut.xbias.rst)=0 v(xdut.clk_local)=0 v(iref)=0.8 v(xdut.vcm)={vdd/2} v(xdut.g)={vdd/2}
+.nodeset v(rst_n)=0 v(xdut.xbias.rst)={vdd} v(xdut.clk_local)=0 v(iref)=0.8 v(xdut.vcm)={vdd/2} v(xdut.g)={vdd/2}
 
 xdut rf bbp bbn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 sign clk rst_n iref vdd 0 channel
 cloadp bbp 0 2p

@@ -1,16 +1,18 @@
 mix13: conversion of the 13.56 mhz ism channel
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
+.include sequencer.spice
 .param vdd=1.8
 
 vsup supply 0 {vdd}
-vreset reset_source 0 {vdd}
+* reset released 10 ns in, between clock edges
+vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
 
 * 800 khz above the lo of tuning word 4443, 10 mv open circuit through 50 ohm
 vtone rf_source 0 sin(0 10m 14359265.137)
 rrf rf_source rf 50
 
-.model codes d_source(input_file="$ROOT/build/tables/mix13.table")
+.model word d_source(input_file="$ROOT/benches/word_4443.table")
 
 .save v(bbp) v(bbn) v(xdut.xcore.x) v(xdut.vcm) v(vdd) i(vsup)
 .control

@@ -1,10 +1,12 @@
 mix25: three-tone conversion at a 25 mhz lo
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
+.include sequencer.spice
 .param vdd=1.8
 
 vsup supply 0 {vdd}
-vreset reset_source 0 {vdd}
+* reset released 10 ns in, between clock edges
+vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
 
 * three tones of 10 mv open circuit through 50 ohm
 vtone1 rf_a 0 sin(0 10m 25.9375meg)
@@ -12,7 +14,7 @@ vtone3 rf_b rf_a sin(0 10m 75.625meg)
 vtone5 rf_source rf_b sin(0 10m 125.3125meg)
 rrf rf_source rf 50
 
-.model codes d_source(input_file="$ROOT/build/tables/mix25.table")
+.model word d_source(input_file="$ROOT/benches/word_8192.table")
 
 .save v(bbp) v(bbn) v(xdut.xcore.x) v(xdut.vcm) v(vdd) i(vsup)
 .control

@@ -1,6 +1,7 @@
 mix25_stagger: mix25 with the code lines staggered by up to 1 ns, rising changes 150 ps late
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
+.include table.spice
 .param vdd=1.8
 
 vsup supply 0 {vdd}

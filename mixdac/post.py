@@ -22,6 +22,7 @@ class Bench:
 BENCHES = {
     "mix25": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}),
     "mix13": Bench(0.5e-6, 1.75e-6, {"wanted": 800e3}),
+    "mix13_retune": Bench(1.0e-6, 2.25e-6, {"wanted": 800e3}),
     "mix5": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}),
     "mix25_tone20": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}, 20e-3),
 }
@@ -38,6 +39,17 @@ def check_operating_point(log_text):
     """Fail when ngspice fell back to a transient operating point."""
     if re.search(r"transient op", log_text, re.IGNORECASE):
         raise RecordError("run.log shows that the operating point fell back to a transient one")
+
+
+def check_log(log_text):
+    """Fail on a transient operating point, or on a sequencer that d_cosim could not load.
+
+    ngspice carries on when d_cosim can't open the compiled rtl, with every
+    code line undefined, so the log is the only place the failure shows.
+    """
+    check_operating_point(log_text)
+    if re.search(r"unable to open input file", log_text, re.IGNORECASE):
+        raise RecordError("run.log shows that d_cosim could not open the compiled sequencer")
 
 
 def read_text(path):
@@ -153,7 +165,7 @@ def figures(bench_name, record):
 
 
 def run(bench_name, directory):
-    check_operating_point(read_log(directory))
+    check_log(read_log(directory))
     if bench_name == "oplog":
         return {}
     return figures(bench_name, read_record(os.path.join(directory, "record.txt")))

@@ -11,12 +11,13 @@ import sys
 
 import numpy as np
 
-from mixdac.post import RecordError, check_operating_point, read_log, read_record, report, resample
+from mixdac.post import RecordError, check_log, read_log, read_record, report, resample
 
 BAND = 10e-3
 LO_PERIOD = 40e-9
 FINAL_SPAN = 0.5e-6
 STEP = 1e-9
+RESET_RELEASE = 1e-6
 
 
 def smoothed(time, values, average=LO_PERIOD):
@@ -57,7 +58,32 @@ def settle_time(time, values, band=BAND, final_span=FINAL_SPAN, target=None):
     return settled, final
 
 
-def figures(record):
+def sign_edges(time, sign, threshold):
+    """Times at which the sign line crosses threshold upwards."""
+    high = sign > threshold
+    rising = np.nonzero(~high[:-1] & high[1:])[0]
+    return time[rising + 1]
+
+
+def check_sequencer(time, sign, supply, release=RESET_RELEASE, lo_period=LO_PERIOD, span=FINAL_SPAN):
+    """The sign line stays low in reset and toggles at the lo rate by the final span.
+
+    A sequencer that never left reset, or never ran, would leave the channel
+    idle, and the bias would settle as well as ever.
+    """
+    edges = sign_edges(time, sign, supply / 2)
+    if np.any(edges < release):
+        raise RecordError(f"the sign line rose at {edges[0] * 1e6:.3g} us, while reset was held")
+    stop = time[-1]
+    late = np.count_nonzero(edges >= stop - span)
+    expected = span / lo_period
+    if abs(late - expected) > 1:
+        raise RecordError(f"the sign line rose {late} times in the last {span * 1e6:g} us, not {expected:g}")
+
+
+def figures(record, supply=None):
+    if supply is not None:
+        check_sequencer(record["time"], record["sign"], supply)
     gate, gate_final = settle_time(record["time"], record["g"] - record["vcm"], target=0.0)
     common, common_final = settle_time(record["time"], record["cm"])
     return {
@@ -68,8 +94,9 @@ def figures(record):
 
 
 def run(directory):
-    check_operating_point(read_log(directory))
-    return figures(read_record(os.path.join(directory, "record.txt"), ("time", "g", "vcm", "cm")))
+    check_log(read_log(directory))
+    record = read_record(os.path.join(directory, "record.txt"), ("time", "g", "vcm", "cm", "sign", "supply_v"))
+    return figures(record, supply=float(record["supply_v"][-1]))
 
 
 def main():

@@ -234,6 +234,14 @@ def test_check_operating_point():
         post.check_operating_point(FALLBACK_LOG)
 
 
+def test_check_log_finds_an_unloaded_sequencer():
+    post.check_log(CLEAN_LOG)
+    with pytest.raises(post.RecordError, match="d_cosim"):
+        post.check_log(CLEAN_LOG + "./cosim5874: Unable to open input file.\n")
+    with pytest.raises(post.RecordError, match="transient"):
+        post.check_log(FALLBACK_LOG)
+
+
 @pytest.mark.parametrize("log, expected", [(CLEAN_LOG, 0), (FALLBACK_LOG, 1), (None, 1), ("", 1)])
 def test_oplog_command(tmp_path, monkeypatch, capsys, log, expected):
     if log is not None:

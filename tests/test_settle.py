@@ -79,9 +79,43 @@ def run_main(directory, monkeypatch, capsys):
     return code, capsys.readouterr().out
 
 
-def record_text(time, g, cm, vcm=0.8):
-    rows = "\n".join(f" {t:.8e} {a + vcm:.8e} {vcm:.8e} {b:.8e}" for t, a, b in zip(time, g, cm))
-    return " time g vcm cm\n" + rows + "\n"
+def sign_wave(time, release=1e-6, period=40e-9, supply=1.8):
+    """A sign line low in reset, then a square wave at the lo rate."""
+    phase = np.mod(time - release, period)
+    return np.where((time > release) & (phase >= period / 2), supply, 0.0)
+
+
+def record_text(time, g, cm, vcm=0.8, sign=None, supply=1.8):
+    sign = sign_wave(time) if sign is None else sign
+    rows = "\n".join(f" {t:.8e} {a + vcm:.8e} {vcm:.8e} {b:.8e} {c:.8e} {supply:.8e}"
+                     for t, a, b, c in zip(time, g, cm, sign))
+    return " time g vcm cm sign supply_v\n" + rows + "\n"
+
+
+def dense(stop=6e-6, points=120001):
+    return np.linspace(0, stop, points)
+
+
+def test_sign_line_known_answer():
+    time = dense()
+    settle.check_sequencer(time, sign_wave(time), 1.8)
+    edges = settle.sign_edges(time, sign_wave(time), 0.9)
+    assert edges[0] == pytest.approx(1e-6 + 20e-9, abs=0.2e-9)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 40e-9), abs=0.2e-9)
+
+
+@pytest.mark.parametrize("fault", ["idle", "half_rate", "double_rate", "early", "never_reset"])
+def test_sign_line_faults(fault):
+    time = dense()
+    sign = {
+        "idle": np.zeros(len(time)),
+        "half_rate": sign_wave(time, period=80e-9),
+        "double_rate": sign_wave(time, period=20e-9),
+        "early": sign_wave(time, release=0.6e-6),
+        "never_reset": sign_wave(time, release=-1e-6),
+    }[fault]
+    with pytest.raises(RecordError):
+        settle.check_sequencer(time, sign, 1.8)
 
 
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
@@ -92,7 +126,7 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     assert "settle_us = " in out
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "column", "transient"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "column", "transient", "cosim", "idle"])
 def test_command_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
     time, value = exponential(0.4e-6)
     text = record_text(time, 0.9 - value, value)
@@ -103,6 +137,10 @@ def test_command_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
         text = text.replace(" time g vcm cm", " time g vcm other", 1)
     elif damage == "transient":
         log += "Note: Transient op started\n"
+    elif damage == "cosim":
+        log += "./cosim1234: Unable to open input file.\n"
+    elif damage == "idle":
+        text = record_text(time, 0.9 - value, value, sign=np.zeros(len(time)))
     write_run(tmp_path, text, log)
     if damage == "missing":
         os.remove(tmp_path / "record.txt")

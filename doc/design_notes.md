@@ -333,3 +333,25 @@ ngspice accepted it, and the transient took about 2.5 us to recover, which left
 HR3 at 25 dB in the record. The fixture now gives rst_n, the inverted reset,
 the clock line, iref, vcm and g their starting values, and the operating point
 of every tt mismatch sample and of the ss_hot samples converges directly.
+
+## Sequencer silent when d_cosim could not load it
+
+When the compiled sequencer was missing from the run folder, ngspice printed
+"Unable to open input file" and ran on with every code line undefined, so the
+dac bridges held the lines at 0 and the run ended without an error. The mixing
+benches would then fail only through their gain, and the start-up bench, which
+holds no tone, would have passed on an idle channel. Every post script of a
+channel bench now fails on that line of the log, and the start-up bench also
+records the sign line, which must stay low while reset is held and toggle at
+the 25 MHz LO rate over the last 0.5 us.
+
+## Reset release against the clock edge
+
+With the code table, the mixing benches never asserted reset. The sequencer's
+registers start unknown in Icarus, so every bench now asserts the shared reset
+at the start and releases it 10 ns in (the start-up bench at 1 us, as before),
+and the operating point is taken in reset, with the nodesets of the reset line
+and its inverse turned over to match. The bench clock's rising edges were at
+0.05 + 5k ns, so a release at 1 us met a rising edge in the same picosecond. The
+clock now starts half a period later, which puts every release 2.5 ns from a
+rising edge.
