@@ -8,6 +8,7 @@ startup: supply ramp and reset release
 * of mv at the end of the ramp at ss_cold, so reset must outlast the ramp.
 vsup supply 0 pwl(0 0 0.5u {vdd})
 vreset reset_source 0 pwl(0 0 1u 0 1.0001u {vdd})
+vsequencer_reset sequencer_reset reset_source 0
 
 * quiet 50 ohm source
 rrf rf 0 50
@@ -16,7 +17,7 @@ rrf rf 0 50
 
 .save v(bbp) v(bbn) v(xdut.g) v(xdut.vcm) v(sign) v(vdd)
 .control
-tran 0.2n 3u 0 0.2n
+tran 0.2n 2u 0 0.2n
 let g = v(xdut.g)
 let vcm = v(xdut.vcm)
 let cm = (v(bbp) + v(bbn)) / 2

@@ -347,11 +347,15 @@ the 25 MHz LO rate over the last 0.5 us.
 
 ## Reset release against the clock edge
 
-With the code table, the mixing benches never asserted reset. The sequencer's
-registers start unknown in Icarus, so every bench now asserts the shared reset
-at the start and releases it 10 ns in (the start-up bench at 1 us, as before),
-and the operating point is taken in reset, with the nodesets of the reset line
-and its inverse turned over to match. The bench clock's rising edges were at
-0.05 + 5k ns, so a release at 1 us met a rising edge in the same picosecond. The
-clock now starts half a period later, which puts every release 2.5 ns from a
-rising edge.
+The sequencer's registers start unknown in Icarus, so they must be reset before
+the first code. The first d_cosim runs asserted the channel's own reset for the
+first 10 ns of each mixing bench, which takes the operating point in reset and
+opens the bypass 10 ns in. Its charge injection lands on g, and whatever step
+it leaves decays with R_bias C_ac (0.7 us), inside the record. Those runs (mix25
+by `signoff sim`) read gain, HR3 and HR5 of 17.60, 43.93 and 47.66 dB at tt and
+15.48, 39.34 and 41.60 dB at ss_hot. The mixing benches now keep the channel's reset released, as
+in a channel that has been running, and reset only the sequencer for the first
+10 ns (sequencer_reset). The start-up bench ties the two together
+and releases both at 1 us. The bench clock's rising edges were at 0.05 + 5k ns,
+so a release at 1 us met a rising edge in the same picosecond; the clock now
+starts half a period later, which puts every release 2.5 ns from a rising edge.
