@@ -22,8 +22,8 @@ export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.3
 export HOLD_SLACK_MARGIN = 0.1
 
-# one thread, since signoff runs the flow beside the simulations; on 8 threads the
-# same result cost 560 s of cpu against 350 s on one
+# one thread, since signoff runs the flow beside the simulations. the same
+# result took 350 s of cpu on one thread and 348 to 560 s on eight
 export NUM_CORES = 1
 
 # floorplan and placement
