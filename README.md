@@ -132,8 +132,10 @@ Rows not met, and parts of the specification not built yet, are listed in
 
 ## Setting up and running
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE,
-Magic, netgen and KLayout, and the sign-off command `signoff`, which judges
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and
+d_cosim, Icarus Verilog, Magic, netgen, KLayout, Yosys with its SystemVerilog
+front end, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME`,
+and the sign-off command `signoff`, which judges
 every row of the specification against the locked limits and checks the drawn
 core. Its last line is the verdict, and only `SIGNOFF PASS` is signed off
 (`SIGNOFF OPEN` means that everything that failed is on the pending list).
@@ -160,6 +162,7 @@ Runs made by hand outside CI, each recorded in `runs/`:
 | `make stagger` | mix25 at tt with the code lines spread over 1 ns and rising changes 150 ps late |
 | `make tone-level` | mix25 at tt and ss_hot with tones of 20 mV |
 | `make mix5` | three tones at a 5 MHz LO at ff_cold |
+| `make retune` | the 13.56 MHz channel at tt after a retune from 25 MHz without reset, beside mix13 |
 | `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | mix25 at ss_hot with the mismatch samples, a run that no row holds |
 | `make picture` | the layout picture in `doc/` |
 
@@ -178,10 +181,13 @@ Runs made by hand outside CI, each recorded in `runs/`:
 | layout/core.py | the drawn core |
 | layout/fingers.py | extracted core with its fingers merged |
 | layout/picture.py | writes doc/core_layout.png |
-| benches/ | ngspice decks run by signoff, their shared fixture, and `extra.toml` for the runs made by hand |
-| mixdac/ | sequencer reference and code tables, error budget, post scripts |
+| rtl/sequencer.sv | the sequencer: phase accumulator, quarter-wave table, thermometer decoder |
+| flow/ | the sequencer through the stock OpenROAD flow (config, SDC, OpenSTA script, `run.sh`) |
+| model/ | the real-number model of the channel and its testbench |
+| benches/ | ngspice decks run by signoff, their shared fixture, the sequencer's testbenches, and `extra.toml` for the runs made by hand |
+| mixdac/ | sequencer reference, code tables and vectors, error budget, post scripts, the model's and the flow's commands, datasheet curves |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes, layout picture |
+| doc/ | datasheet, design review, design notes, pictures |
 | runs/ | recorded output of the runs made by hand |
 | tests/ | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
 
@@ -197,3 +203,17 @@ Runs made by hand outside CI, each recorded in `runs/`:
 | rst_n | in | reset, active low, shared with the sequencer |
 | iref | in | 10 uA bias reference current |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+## Ports of the sequencer
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | in | 1 | 200 MHz clock, the channel's clk |
+| rst_n | in | 1 | asynchronous reset, active low; every output 0 while asserted |
+| ftw | in | 16 | tuning word, f_LO = ftw x 200 MHz / 65536 |
+| therm | out | 13 | thermometer code, line k high when the code exceeds k |
+| sign | out | 1 | LO sign, the top phase bit |
+
+Every output is registered and launched on the falling clock edge, half a
+period ahead of the channel's retiming flip-flops. The phase starts at 16'h1000
+after reset and again whenever the registered tuning word changes.

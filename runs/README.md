@@ -10,6 +10,7 @@ it. Failures are kept as they came.
 | mix25_stagger_tt.txt | `make stagger` | fcc9581 |
 | mix25_tone20_tt.txt, mix25_tone20_ss_hot.txt | `make tone-level` | fcc9581 |
 | mix25_ss_hot_mismatch.txt | `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | fcc9581 |
+| mix13_retune_tt.txt | `make retune` | 542b43a |
 
 Every row of the crossed-corner run was met: the stability, driver-timing and
 core benches at sf, fs, ff at 125 C and 1.62 V, ss at -40 C and 1.62 V with res
@@ -17,3 +18,8 @@ and cap low, and ff at -40 C and 1.98 V with res and cap high, and mix13 at the
 ss crossing, where the gain is lowest (12.98 dB against 12). The lowest core
 rejection came at fs (39.4 dB), where the slow NMOS commutator has the most
 on-resistance.
+
+The retune run plays tuning word 8192 (25 MHz) for 0.5 us and then 4443
+(13.56 MHz) without reset, through the sequencer's RTL, and reads the gain from
+1.0 to 2.25 us: 17.783 dB, against 17.778 dB for mix13 in the same run, which
+starts from reset with 4443.
