@@ -1,7 +1,7 @@
 PYTHON ?= python3
 TABLES := build/tables
 
-.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune sequencer flow clean
+.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune sequencer flow lo-sweep plots clean
 
 all: tables rtl layout extracted
 
@@ -45,6 +45,17 @@ test: tables rtl layout extracted
 	@rm -f build/cpu.txt
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) /usr/bin/time -a -o build/cpu.txt -f "$$config %U %S" signoff run $$config || exit 1;; esac; done
 	@awk '{ minutes = ($$2 + $$3) / 60; total += minutes; printf "cpu minutes, signoff run %s: %.1f\n", $$1, minutes } END { printf "cpu minutes, all signoff runs: %.1f\n", total }' build/cpu.txt
+
+# the lo_sweep curve at tt, recorded for the datasheet
+lo-sweep: tables rtl layout extracted
+	mkdir -p runs
+	signoff sim signoff/channel.toml lo_sweep --corner tt | tee runs/lo_sweep_tt.txt
+	cp build/signoff/channel.sim.lo_sweep/spec/lo_sweep/tt/lo_sweep.csv runs/lo_sweep_tt.csv
+
+# the datasheet's curves, from a whole signoff run of the channel and the recorded sweep
+plots:
+	$(PYTHON) -m mixdac.plots --values build/signoff/channel/spec/values.csv --sweep runs/lo_sweep_tt.csv \
+	  --record build/signoff/channel/spec/mix25/tt/record.txt --out doc
 
 # the sequencer's testbench and reset test in Icarus
 sequencer:

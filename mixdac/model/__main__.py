@@ -1,0 +1,191 @@
+import csv
+import math
+import os
+import resource
+import sys
+import time
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+from mixdac.model import baseband, channel, core, rnm, spice
+from mixdac.post import RecordError
+
+USAGE = "usage: python3 -m mixdac.model {lo_sweep|agreement}"
+
+SWEEP_WORDS = np.unique(np.round(np.linspace(1638, 8192, 64)).astype(int)).tolist()
+AGREEMENT_WORD = 8192
+SWEEP_CURVE = "lo_sweep.csv"
+
+
+@contextmanager
+def timed(folder, step):
+    """Add the step's cpu seconds (its child processes) and wall seconds to model_cpu.txt."""
+    before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.time()
+    yield
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    with open(Path(folder) / "model_cpu.txt", "a") as handle:
+        handle.write(f"{step} {cpu:.1f} {time.time() - start:.1f}\n")
+
+
+def signoff_paths():
+    paths = {}
+    for name in ("DIR", "HEADER", "NETLIST"):
+        value = os.environ.get(f"SIGNOFF_{name}")
+        if not value:
+            raise RecordError(f"SIGNOFF_{name} is not set")
+        paths[name.lower()] = Path(value)
+    if not paths["dir"].is_dir():
+        raise RecordError(f"SIGNOFF_DIR ({paths['dir']}) is not a folder")
+    return paths
+
+
+def core_run(paths):
+    folder = paths["dir"]
+    (folder / "staircase.table").write_text("\n".join(core.table_lines()) + "\n")
+    deck = spice.write_deck(spice.BENCHES / "model_core.sp", folder, paths["header"], paths["netlist"])
+    with timed(folder, "model_core"):
+        spice.run(deck, folder)
+    return core.fit(core.read(folder / "core_record.txt"))
+
+
+def baseband_run(paths):
+    folder = paths["dir"]
+    deck = spice.write_deck(spice.BENCHES / "model_baseband.sp", folder, paths["header"], paths["netlist"])
+    with timed(folder, "model_baseband"):
+        spice.run(deck, folder)
+    return baseband.fit(baseband.read(folder / "response.txt"))
+
+
+def channel_run(paths):
+    folder = paths["dir"]
+    deck = spice.write_deck(spice.BENCHES / "agreement.sp", folder, paths["header"], paths["netlist"],
+                            replace={"$STOP": f"{channel.RUN:.6g}"})
+    with timed(folder, "agreement"):
+        spice.run(deck, folder)
+    return channel.gain_db(channel.read(folder / "record.txt"))
+
+
+def parameters(core_fit, baseband_fit):
+    # the core bench reads G(N) through the commutator into held inputs, so the
+    # units' conductance against R_on is already in it. the model applies that
+    # itself, and takes G(N) as it would be at x.
+    return rnm.Parameters(
+        conductance=core_fit.conductance * (1 + np.arange(rnm.LINES + 1) * baseband_fit.slice_gds * baseband_fit.switch_on),
+        gate_load=core_fit.gate_load,
+        delay_on=core_fit.delay_on,
+        delay_off=core_fit.delay_off,
+        sign_rise=core_fit.sign_rise,
+        sign_fall=core_fit.sign_fall,
+        coupling=baseband_fit.coupling,
+        gate_stray=baseband_fit.gate_stray,
+        slice_gds=baseband_fit.slice_gds,
+        switch_on=baseband_fit.switch_on,
+        feedback_r=baseband_fit.feedback_r,
+        feedback_c=baseband_fit.feedback_c,
+        input_c=baseband_fit.input_c,
+        ota_gain=baseband_fit.ota_gain,
+        ota_pole1=baseband_fit.ota_pole1,
+        ota_pole2=baseband_fit.ota_pole2,
+    )
+
+
+def block_figures(core_fit, baseband_fit):
+    """Figures of the block runs that the design review's weight and gate-load cases read."""
+    weights = core_fit.conductance[1:] / np.arange(1, rnm.LINES + 1)
+    load = core_fit.gate_load + baseband_fit.gate_stray
+    attenuation = baseband_fit.coupling / (baseband_fit.coupling + load)
+    return {
+        "unit_gm_ms": 1e3 * abs(weights[0]),
+        "weight_12_over_5": weights[11] / weights[4],
+        "gate_step_12_over_5": attenuation[12] / attenuation[5],
+        "ota_gain_db": 20 * math.log10(baseband_fit.ota_gain),
+        "switch_on_ohm": baseband_fit.switch_on,
+        "slice_gds_us": 1e6 * baseband_fit.slice_gds,
+    }
+
+
+def model_run(folder, model_parameters, plan, simulator):
+    with timed(folder, f"model_build_{simulator}"):
+        command = rnm.build(folder, simulator)
+    with timed(folder, "model_run"):
+        record = rnm.simulate(command, model_parameters, plan, folder)
+    return rnm.tone_figures(record, plan)
+
+
+def worst_rejection(figures):
+    """(worst HR3 or HR5 in dB, its word) over a sweep."""
+    return min(((min(entry["hr3_db"], entry["hr5_db"]), word) for word, entry in figures.items()),
+               key=lambda pair: pair[0])
+
+
+def write_curve(path, figures):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["ftw", "f_lo_mhz", "hr3_db", "hr5_db", "gain_db"])
+        for word in sorted(figures):
+            entry = figures[word]
+            writer.writerow([word, f"{rnm.lo_frequency(word) / 1e6:.6f}", f"{entry['hr3_db']:.3f}",
+                             f"{entry['hr5_db']:.3f}", f"{entry['gain_db']:.3f}"])
+
+
+def lo_sweep():
+    paths = signoff_paths()
+    (paths["dir"] / "model_cpu.txt").write_text("")
+    core_fit = core_run(paths)
+    baseband_fit = baseband_run(paths)
+    # verilator, whose build time the 64 words repay
+    figures = model_run(paths["dir"], parameters(core_fit, baseband_fit), rnm.Plan(SWEEP_WORDS), "verilator")
+    write_curve(paths["dir"] / SWEEP_CURVE, figures)
+    worst, word = worst_rejection(figures)
+    top = figures[max(figures)]
+    return {
+        "hr_worst_db": worst,
+        "hr_worst_lo_mhz": rnm.lo_frequency(word) / 1e6,
+        "hr3_25m_db": top["hr3_db"],
+        "hr5_25m_db": top["hr5_db"],
+        "gain_25m_db": top["gain_db"],
+    } | block_figures(core_fit, baseband_fit)
+
+
+def agreement():
+    paths = signoff_paths()
+    (paths["dir"] / "model_cpu.txt").write_text("")
+    core_fit = core_run(paths)
+    baseband_fit = baseband_run(paths)
+    transistors = channel_run(paths)
+    plan = rnm.Plan([AGREEMENT_WORD], tones=[(1, channel.TONE, channel.LEVEL)])
+    # icarus, which builds in a second for a single word
+    model = model_run(paths["dir"], parameters(core_fit, baseband_fit), plan, "icarus")[AGREEMENT_WORD]["gain_db"]
+    return {
+        "gain_error_db": model - transistors,
+        "model_gain_db": model,
+        "transistor_gain_db": transistors,
+    } | block_figures(core_fit, baseband_fit)
+
+
+COMMANDS = {"lo_sweep": lo_sweep, "agreement": agreement}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in COMMANDS:
+        print(USAGE, file=sys.stderr)
+        return 2
+    try:
+        figures = COMMANDS[argv[0]]()
+        bad = [name for name, value in figures.items() if not math.isfinite(value)]
+        if bad:
+            raise RecordError(f"figure {', '.join(bad)} is not finite")
+    except RecordError as error:
+        print(f"mixdac.model {argv[0]}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,512 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mixdac import budget, sequence
+from mixdac.model import baseband, channel, core, rnm, spice
+from mixdac.model import __main__ as command
+from mixdac.post import RecordError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DECK = CASES / "model_deck"
+CLEAN_LOG = (CASES / "wrdata_record.log").read_text()
+LINES = sequence.LINES
+
+
+# deck writer
+
+def write_demo(tmp_path):
+    return spice.write_deck(DECK / "benches" / "model_demo.sp", tmp_path, DECK / "header.spice",
+                            DECK / "netlist.spice", root=DECK, circuits=DECK / "circuits",
+                            replace={"$STOP": "10n"})
+
+
+def test_deck_takes_cells_from_the_netlist(tmp_path):
+    text = write_demo(tmp_path).read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("model_demo:")
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == [f'.include "{DECK / "header.spice"}"', f'.include "{DECK / "netlist.spice"}"',
+                        f'.include "{DECK / "circuits" / "top.spice"}"']
+    # the fixture's own lines stay, its circuit includes go
+    assert "rload b 0 1k" in lines
+    assert "fixture.spice" not in text and "cell.spice" not in text
+    # what the netlist lacks comes from circuits/, and nothing else
+    assert ".subckt helper a b vdd vss" in lines and ".subckt inner a b vdd vss" in lines
+    assert ".subckt cell" not in text and ".subckt unused" not in text
+    assert f'input_file="{DECK}/benches/word.table"' in text
+    assert "tran 1n 10n" in text
+
+
+def test_deck_without_its_netlist_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_NETLIST"):
+        spice.write_deck(DECK / "benches" / "model_demo.sp", tmp_path, DECK / "header.spice",
+                         tmp_path / "missing.spice", root=DECK, circuits=DECK / "circuits")
+
+
+def test_deck_with_a_cell_defined_twice_fails(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text((DECK / "netlist.spice").read_text() + ".subckt top a b vdd vss\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="top is defined both"):
+        spice.write_deck(DECK / "benches" / "model_demo.sp", tmp_path, DECK / "header.spice", netlist,
+                         root=DECK, circuits=DECK / "circuits", replace={"$STOP": "10n"})
+
+
+def test_deck_with_an_unknown_subcircuit_fails(tmp_path):
+    circuits = tmp_path / "circuits"
+    circuits.mkdir()
+    shutil.copy(DECK / "circuits" / "top.spice", circuits)
+    with pytest.raises(spice.SpiceError, match="helper"):
+        spice.write_deck(DECK / "benches" / "model_demo.sp", tmp_path, DECK / "header.spice",
+                         DECK / "netlist.spice", root=DECK, circuits=circuits, replace={"$STOP": "10n"})
+
+
+def test_deck_placeholder_that_is_not_there_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no \\$START"):
+        spice.write_deck(DECK / "benches" / "model_demo.sp", tmp_path, DECK / "header.spice",
+                         DECK / "netlist.spice", root=DECK, circuits=DECK / "circuits",
+                         replace={"$START": "1n"})
+
+
+def test_inline_comment_is_no_subcircuit():
+    assert spice.used_subcircuits("xa a b vdd 0 driver strength=2 ; drives the last stage\n") == {"driver"}
+    assert spice.used_subcircuits("xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n") == set()
+
+
+# ngspice logs
+
+def test_clean_logs_pass():
+    spice.check_log(CLEAN_LOG, "clean")
+    spice.check_log((CASES / "model_ac.log").read_text(), "ac")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector ia",
+    "Note: Transient op started",
+    "meas tran t_on when un=0.5 cross=1 failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-10",
+])
+def test_bad_log_fails(line):
+    with pytest.raises(spice.SpiceError):
+        spice.check_log(CLEAN_LOG + line + "\n", "bad")
+
+
+def test_empty_log_and_log_without_analysis_fail():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("", "empty")
+    with pytest.raises(spice.SpiceError, match="no analysis"):
+        spice.check_log("Circuit: something\n", "short")
+
+
+# core bench
+
+DELAY_ON = 300e-12 + 10e-12 * np.arange(LINES)
+DELAY_OFF = 350e-12 - 5e-12 * np.arange(LINES)
+SIGN_RISE, SIGN_FALL = 420e-12, 380e-12
+PATH_RATIO = -0.98
+RAMP = 80e-12
+
+
+def conductance_of(code):
+    return -0.8e-3 * code * (1 - 0.002 * code)
+
+
+def gate_load_of(code):
+    return 200e-15 + 25e-15 * code
+
+
+def core_record(stop=core.STOP, step=2e-12):
+    """A record of the core bench: linear edges centred on their delays, a common
+    current in both copies, and the gate charge stepping with the code."""
+    time = np.arange(0, stop + step / 2, step)
+    level = np.zeros(len(time))
+    load = np.full(len(time), gate_load_of(0))
+    plan = core.PLAN
+    for cycle in range(1, len(plan)):
+        (last_code, last_sign), (code, sign) = plan[cycle - 1], plan[cycle]
+        edge = core.edge_of_cycle(cycle)
+        if code > last_code:
+            delay = DELAY_ON[last_code]
+        elif code < last_code:
+            delay = DELAY_OFF[code]
+        else:
+            delay = SIGN_RISE if sign else SIGN_FALL
+        before = conductance_of(last_code) * (PATH_RATIO if last_sign else 1)
+        after = conductance_of(code) * (PATH_RATIO if sign else 1)
+        share = np.clip((time - edge - delay) / RAMP + 0.5, 0, 1)
+        level += np.where(time > edge, (after - before) * share, 0)
+        load += np.where(time > edge, (gate_load_of(code) - gate_load_of(last_code)) * share, 0)
+    ramp = np.clip((time - 1e-9) / 2e-9, 0, 1)
+    charge = 2 * core.GATE_OFFSET * ramp * load
+    gate = np.gradient(charge, time)
+    common = 30e-6 * np.sin(2 * math.pi * 75e6 * time)
+    return {"time": time, "ia": common + level * core.GATE_OFFSET, "ib": common - level * core.GATE_OFFSET,
+            "gate_a": common + gate / 2, "gate_b": common - gate / 2, "ramp": ramp}
+
+
+def test_core_fit_known_answer():
+    fit = core.fit(core_record())
+    codes = np.arange(LINES + 1)
+    assert fit.path_ratio == pytest.approx(PATH_RATIO, abs=1e-4)
+    assert fit.conductance == pytest.approx(conductance_of(codes) * (1 - PATH_RATIO) / 2, rel=1e-4, abs=1e-9)
+    assert fit.gate_load == pytest.approx(gate_load_of(codes), rel=2e-3)
+    assert fit.delay_on == pytest.approx(DELAY_ON, abs=0.5e-12)
+    assert fit.delay_off == pytest.approx(DELAY_OFF, abs=0.5e-12)
+    assert fit.sign_rise == pytest.approx(SIGN_RISE, abs=0.5e-12)
+    assert fit.sign_fall == pytest.approx(SIGN_FALL, abs=0.5e-12)
+
+
+def test_core_record_that_ends_early_fails():
+    record = core_record()
+    short = {name: values[record["time"] < 100e-9] for name, values in record.items()}
+    with pytest.raises(RecordError, match="before the plan"):
+        core.fit(short)
+
+
+def test_core_record_without_the_gate_ramp_fails():
+    record = core_record()
+    record["ramp"] = np.zeros(len(record["time"]))
+    with pytest.raises(RecordError, match="ramped"):
+        core.fit(record)
+
+
+def test_core_record_with_no_step_fails():
+    record = core_record()
+    record["ia"] = record["ib"].copy()
+    with pytest.raises(RecordError):
+        core.fit(record)
+
+
+def test_staircase_table():
+    lines = core.table_lines()
+    assert lines[1] == "0p " + " ".join(["0s"] * (LINES + 1))
+    # cycle k changes the lines half a period after edge k
+    assert lines[2].startswith("2500p 0s")
+    assert lines[3] == "7500p 1s " + " ".join(["0s"] * LINES)
+    assert lines[2 + LINES + 1].split()[1:] == ["1s"] * LINES + ["1s"]
+    assert len(lines) == 2 + len(core.PLAN)
+
+
+def test_garbled_core_record_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text(" time ia ib gate_a gate_b ramp\n 0 1 2 3 4 5\n 1e-9 1 2 x 4 5\n")
+    with pytest.raises(RecordError):
+        core.read(path)
+
+
+# baseband runs
+
+def test_baseband_fit_of_a_known_ac_run():
+    fit = baseband.fit(baseband.read(CASES / "model_ac.txt"))
+    assert fit.ota_gain == pytest.approx(80, rel=1e-4)
+    assert fit.ota_pole1 == pytest.approx(2 * math.pi * 1e6, rel=1e-3)
+    assert fit.ota_pole2 == pytest.approx(2 * math.pi * 200e6, rel=1e-3)
+    assert fit.feedback_r == pytest.approx(1500, rel=1e-4)
+    assert fit.feedback_c == pytest.approx(22e-12, rel=1e-4)
+    assert fit.input_c == pytest.approx(90e-12, rel=1e-4)
+    assert fit.coupling == pytest.approx(55e-12, rel=1e-4)
+    assert fit.gate_stray == pytest.approx(50e-15, rel=1e-2)
+    assert fit.switch_on == pytest.approx(30, rel=1e-4)
+    assert fit.slice_gds == pytest.approx(40e-6, rel=1e-4)
+
+
+def ac_record(gain=500.0, pole1=2 * math.pi * 50e3, pole2=0.0):
+    frequency = np.logspace(3, 9, 121)
+    omega = 2 * math.pi * frequency
+    ota = baseband.ota_response(frequency, gain, pole1, pole2)
+    record = {"frequency_hz": frequency}
+    parts = {
+        "ota": ota,
+        "feedback": 1 / 1600 + 1j * omega * 20e-12,
+        "input": -(1 / 1600 + 1j * omega * 120e-12),
+        "coupling": 1j * omega * 60e-12,
+        "gate": -(1 / 12e3 + 1j * omega * 60.03e-12),
+        "on": -1 / (40 + 1 / (13 * 25e-6)) + 0 * omega,
+        "off": -1 / 80 + 0 * omega,
+    }
+    for name, values in parts.items():
+        record[f"{name}_re"], record[f"{name}_im"] = np.real(values), np.imag(values)
+    return record
+
+
+def test_one_pole_is_kept_where_it_serves():
+    fit = baseband.fit(ac_record())
+    assert fit.ota_pole2 == 0
+    assert fit.ota_gain == pytest.approx(500, rel=1e-6)
+    assert fit.ota_pole1 == pytest.approx(2 * math.pi * 50e3, rel=1e-6)
+
+
+def test_second_pole_is_taken_where_needed():
+    fit = baseband.fit(ac_record(pole2=2 * math.pi * 80e6))
+    assert fit.ota_pole2 == pytest.approx(2 * math.pi * 80e6, rel=1e-4)
+
+
+def test_ota_that_two_poles_cannot_follow_fails():
+    record = ac_record()
+    frequency = record["frequency_hz"]
+    s = 2j * math.pi * frequency / (2 * math.pi * 30e6)
+    ota = (record["ota_re"] + 1j * record["ota_im"]) / (1 + s / 5 + s ** 2)
+    record["ota_re"], record["ota_im"] = ota.real, ota.imag
+    with pytest.raises(RecordError, match="two poles miss"):
+        baseband.fit(record)
+
+
+def test_inverted_ota_fails():
+    record = ac_record()
+    record["ota_re"] = -record["ota_re"]
+    record["ota_im"] = -record["ota_im"]
+    with pytest.raises(RecordError, match="positive real"):
+        baseband.fit(record)
+
+
+def test_ac_record_missing_a_column_fails(tmp_path):
+    path = tmp_path / "response.txt"
+    text = (CASES / "model_ac.txt").read_text().replace("off_im", "off_xx")
+    path.write_text(text)
+    with pytest.raises(RecordError, match="off_im"):
+        baseband.read(path)
+
+
+# transistor run's gain
+
+def channel_record(amplitude=0.076, stop=channel.RUN, step=0.2e-9):
+    time = np.arange(0, stop + step / 2, step)
+    tone = amplitude * np.sin(2 * math.pi * channel.TONE * time + 0.7)
+    ripple = 2e-3 * np.sin(2 * math.pi * 25e6 * time) + 2e-3 * np.sin(2 * math.pi * (50e6 + channel.TONE) * time)
+    settling = 0.05 * np.exp(-time / 30e-9)
+    output = 3e-3 + tone + ripple + settling
+    return {"time": time, "bbp": 0.9 + output / 2, "bbn": 0.9 - output / 2}
+
+
+def test_short_sine_fit_known_answer():
+    gain = channel.gain_db(channel_record())
+    assert gain == pytest.approx(20 * math.log10(0.076 / channel.LEVEL), abs=0.01)
+    doubled = channel.gain_db(channel_record(amplitude=0.152))
+    assert doubled - gain == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_channel_record_too_short_fails():
+    with pytest.raises(RecordError, match="does not cover"):
+        channel.gain_db(channel_record(stop=0.6e-6))
+
+
+def test_missing_channel_record_fails(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        channel.read(tmp_path / "record.txt")
+
+
+# model files
+
+def ideal_parameters(**changes):
+    values = dict(
+        conductance=[-1e-3 * code for code in range(LINES + 1)],
+        gate_load=[0.0] * (LINES + 1),
+        delay_on=[0.0] * LINES,
+        delay_off=[0.0] * LINES,
+        sign_rise=0.0,
+        sign_fall=0.0,
+        coupling=60e-12,
+        gate_stray=0.0,
+        slice_gds=0.0,
+        switch_on=0.0,
+        feedback_r=1600.0,
+        feedback_c=20e-12,
+        input_c=100e-12,
+        ota_gain=1e5,
+        ota_pole1=2 * math.pi * 10e3,
+    )
+    values.update(changes)
+    return rnm.Parameters(**values)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"conductance": [0.0] * LINES}, "needs 14 values"),
+    ({"delay_on": [-1e-12] + [0.0] * (LINES - 1)}, "half a clock period"),
+    ({"sign_rise": 3e-9}, "half a clock period"),
+    ({"feedback_r": 0.0}, "must be positive"),
+    ({"switch_on": float("nan")}, "not finite"),
+    ({"ota_pole2": 2e10}, "beyond what the model's time step"),
+])
+def test_bad_parameters_fail(tmp_path, changes, message):
+    with pytest.raises(RecordError, match=message):
+        ideal_parameters(**changes).write(tmp_path / "parameters.txt")
+
+
+def test_tone_off_its_bin_fails(tmp_path):
+    with pytest.raises(RecordError, match="not on a bin"):
+        rnm.Plan([8192], tones=[(1, 900e3, 10e-3)]).write(tmp_path / "plan.txt")
+
+
+def write_model_record(path, rows):
+    path.write_text("ftw time baseband\n" + "".join(f"{row}\n" for row in rows))
+
+
+def test_model_record_checks(tmp_path):
+    plan = rnm.Plan([8192], record=4e-9, settle=1e-9)
+    path = tmp_path / "record.txt"
+    write_model_record(path, [f"8192 {1e-9 + k * 1e-9:.6e} {k * 0.1}" for k in range(4)])
+    time, values = rnm.read_record(path, plan)[8192]
+    assert list(values) == pytest.approx([0, 0.1, 0.2, 0.3])
+    write_model_record(path, [f"8192 {1e-9 + k * 1e-9:.6e} {k * 0.1}" for k in range(3)])
+    with pytest.raises(RecordError, match="3 samples"):
+        rnm.read_record(path, plan)
+    write_model_record(path, ["8192 1e-9 0", "8192 2e-9 zero", "8192 3e-9 0", "8192 4e-9 0"])
+    with pytest.raises(RecordError, match="not three numbers"):
+        rnm.read_record(path, plan)
+    with pytest.raises(RecordError, match="missing"):
+        rnm.read_record(tmp_path / "none.txt", plan)
+
+
+# the model itself
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    return folder, rnm.build(folder, "verilator")
+
+
+def run_model(model, parameters, plan, name="model"):
+    folder, built = model
+    return rnm.tone_figures(rnm.simulate(built, parameters, plan, folder, name), plan)
+
+
+def stage(frequency, parameters):
+    """Transimpedance of the baseband stage with its ota, as the model's equations give it."""
+    s = 2j * math.pi * frequency
+    gain = parameters.ota_gain / (1 + s / parameters.ota_pole1)
+    feedback = 1 / parameters.feedback_r + s * parameters.feedback_c
+    node = 1 / parameters.feedback_r + s * (parameters.input_c + parameters.feedback_c)
+    return abs(1 / (feedback + node / gain))
+
+
+def expected(parameters, wave, plan):
+    """Gain and rejection of an ideal channel from the Fourier series of its LO waveform."""
+    fundamental = 2 * abs(budget.harmonic(*wave, 1)) * 1e-3
+    ratios = np.abs(budget.ratios(*wave))
+    levels = [stage(offset, parameters) for _, offset, _ in plan.tones]
+    return {"gain_db": 20 * math.log10(levels[0] * fundamental / 2),
+            "hr3_db": -20 * math.log10(ratios[0] * levels[1] / levels[0]),
+            "hr5_db": -20 * math.log10(ratios[1] * levels[2] / levels[0])}
+
+
+@pytest.mark.parametrize("word", [8192, 4096])
+def test_ideal_model_gives_quantization_alone(model, word):
+    parameters = ideal_parameters()
+    plan = rnm.Plan([word])
+    result = run_model(model, parameters, plan)[word]
+    cycles = 2 ** sequence.PHASE_BITS // math.gcd(word, 2 ** sequence.PHASE_BITS)
+    wave = budget.lo_wave(*sequence.play(word, cycles), frequency=rnm.lo_frequency(word))
+    want = expected(parameters, wave, plan)
+    assert result["gain_db"] == pytest.approx(want["gain_db"], abs=0.02)
+    assert result["hr3_db"] == pytest.approx(want["hr3_db"], abs=0.15)
+    assert result["hr5_db"] == pytest.approx(want["hr5_db"], abs=0.15)
+    if word == 8192:
+        assert min(result["hr3_db"], result["hr5_db"]) > 50
+
+
+def test_sign_delay_lowers_the_third_harmonic_rejection(model):
+    delay = 150e-12
+    parameters = ideal_parameters(sign_rise=delay, sign_fall=delay)
+    plan = rnm.Plan([8192])
+    result = run_model(model, parameters, plan)[8192]
+    codes, signs = sequence.play(8192, 8)
+    want = expected(parameters, budget.lo_wave(codes, signs, sign_rise=delay, sign_fall=delay), plan)
+    ideal = expected(parameters, budget.lo_wave(codes, signs), plan)
+    assert want["hr3_db"] < ideal["hr3_db"] - 10
+    assert result["hr3_db"] == pytest.approx(want["hr3_db"], abs=0.2)
+
+
+@pytest.mark.parametrize("edge", ["delay_on", "delay_off"])
+def test_unit_edges_move_the_gain_their_own_way(model, edge):
+    # a late turn-on shortens every pulse and a late turn-off lengthens it
+    delay = 400e-12
+    parameters = ideal_parameters(**{edge: [delay] * LINES})
+    plan = rnm.Plan([8192])
+    result = run_model(model, parameters, plan)[8192]
+    codes, signs = sequence.play(8192, 8)
+    delays = {"rise" if edge == "delay_on" else "fall": np.full(LINES, delay)}
+    want = expected(parameters, budget.lo_wave(codes, signs, **delays), plan)
+    ideal = expected(parameters, budget.lo_wave(codes, signs), plan)
+    assert abs(want["gain_db"] - ideal["gain_db"]) > 0.1
+    assert result["gain_db"] == pytest.approx(want["gain_db"], abs=0.01)
+
+
+def test_slice_conductance_costs_most_at_the_low_end(model):
+    # the commutated C_bb is five times the impedance at a 5 MHz LO, so the
+    # third-harmonic error that the slices' conductance adds is several times larger
+    plan = rnm.Plan([1638, 8192])
+    plain = run_model(model, ideal_parameters(), plan, "plain")
+    loaded = run_model(model, ideal_parameters(slice_gds=60e-6, switch_on=40.0), plan, "loaded")
+    added = {word: 10 ** (-loaded[word]["hr3_db"] / 20) - 10 ** (-plain[word]["hr3_db"] / 20) for word in plan.words}
+    assert added[8192] > 0.003
+    assert added[1638] > 3 * added[8192]
+
+
+def test_icarus_runs_the_same_model(model, tmp_path):
+    plan = rnm.Plan([8192], tones=[(1, 1.25e6, 10e-3)], settle=0.2e-6, record=0.8e-6)
+    parameters = ideal_parameters(slice_gds=30e-6, switch_on=40.0, sign_rise=100e-12)
+    verilator = run_model(model, parameters, plan, "short")[8192]["gain_db"]
+    icarus = rnm.tone_figures(rnm.simulate(rnm.build(tmp_path, "icarus"), parameters, plan, tmp_path), plan)
+    assert icarus[8192]["gain_db"] == pytest.approx(verilator, abs=1e-6)
+
+
+def test_garbled_parameter_file_stops_the_model(model, tmp_path):
+    folder, built = model
+    plan = rnm.Plan([8192], tones=[(1, 1.25e6, 10e-3)], settle=0.2e-6, record=0.8e-6)
+    plan.write(tmp_path / "plan.txt")
+    garbled = CASES / "model_garbled_parameters.txt"
+    with pytest.raises(RecordError):
+        rnm._run(built + [f"+parameters={garbled}", f"+plan={tmp_path / 'plan.txt'}",
+                          f"+record={tmp_path / 'record.txt'}"], tmp_path, tmp_path / "log.txt", 60)
+
+
+# commands
+
+def test_sweep_words():
+    words = command.SWEEP_WORDS
+    assert len(words) == 64 and words[0] == 1638 and words[-1] == 8192
+    assert rnm.lo_frequency(1638) == pytest.approx(5e6, rel=1e-3)
+    assert np.all(np.diff(words) > 0)
+
+
+def test_worst_rejection_in_both_orders():
+    figures = {1638: {"hr3_db": 31.0, "hr5_db": 40.0}, 8192: {"hr3_db": 45.0, "hr5_db": 29.5}}
+    assert command.worst_rejection(figures) == (29.5, 8192)
+    figures = {1638: {"hr3_db": 29.5, "hr5_db": 40.0}, 8192: {"hr3_db": 45.0, "hr5_db": 31.0}}
+    assert command.worst_rejection(figures) == (29.5, 1638)
+
+
+def test_sweep_curve(tmp_path):
+    path = tmp_path / "curve.csv"
+    command.write_curve(path, {8192: {"hr3_db": 45.0, "hr5_db": 50.0, "gain_db": 17.6},
+                               1638: {"hr3_db": 33.0, "hr5_db": 38.0, "gain_db": 17.9}})
+    lines = path.read_text().splitlines()
+    assert lines[0] == "ftw,f_lo_mhz,hr3_db,hr5_db,gain_db"
+    assert lines[1].startswith("1638,4.998779,33.000,38.000,17.900")
+    assert lines[2].startswith("8192,25.000000,45.000,50.000,17.600")
+
+
+def test_command_without_signoff_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert command.main(["lo_sweep"]) == 1
+    assert command.main(["sweep"]) == 2
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert command.main(["agreement"]) == 1
+
+
+def test_command_exits_non_zero_from_the_shell(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "mixdac.model", "lo_sweep"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr and " = " not in done.stdout
