@@ -23,15 +23,18 @@ that covers it. Pending keys are listed in ``signoff/pending``.
      - serious
      - alpha at most 0.003 at ff_cold, C_bb of at least 5 C_f, slice L of
        0.5 um, per-code weights in the model.
-     - mix25 hr3 at ff_cold; the code-by-code weight fit is pending
-       (``weights``).
+     - mix25 hr3 at ff_cold; the core bench of the model's block runs steps
+       the extracted core through codes 0 to 13 at every corner, and the row
+       weight_compression holds G(12)/12 over G(5)/5 at 0.979 or more at
+       ff_cold (alpha at most 0.003).
    * - DR2
      - A disabled slice's channel charge leaves g, so code-12 samples see
        1.2 % less gate voltage with a C_ac of 20 pF (0.0034 of HR3).
      - serious
      - C_ac of 60 pF, a budget line, code-dependent k_in in the model.
-     - budget line in ``mixdac.budget``; the g-stepping bench is pending
-       (``gate-step``).
+     - budget line in ``mixdac.budget``; k_in from the gate charge of the
+       same code steps, held by the row gate_step (k_in at code 12 over code
+       5 within 0.4 %) at every corner.
    * - DR3
      - The sequencer's rise and fall delays and line loads reach the slices
        unbudgeted, about 0.009 of HR3 at the slow corners.
@@ -57,20 +60,23 @@ that covers it. Pending keys are listed in ``signoff/pending``.
      - serious
      - The registered tuning word reloads the accumulator to 16'h1000 on
        every change.
-     - ``tests/test_sequence.py`` (reference); the RTL bench is pending
-       (``sequencer-rtl``).
+     - ``tests/test_sequence.py`` (reference); the sequencer testbench runs
+       4443 for 4560 cycles, then 8192, and checks 5, 12, 12, 5 with their
+       signs (row sequencer_failures); ``make retune`` read the 13.56 MHz
+       gain after a retune from 25 MHz within 0.01 dB of mix13
+       (``runs/mix13_retune_tt.txt``).
    * - DR6
      - A one-cycle 16-bit add misses 200 MHz at ss_100C_1v60 (5.8 ns with
        the derate).
      - serious
      - two 8-bit halves with a registered carry.
-     - flow setup slack, pending (``sequencer-flow``).
+     - flow setup slack (row sequencer_setup).
    * - DR7
      - At 1.6 V the cells are slower cold, and the flow timed only the hot
        slow corner.
      - serious
      - the flow also times ss_n40C_1v60.
-     - flow setup slack, pending (``sequencer-flow``).
+     - flow setup slack over the three corners (row sequencer_setup).
    * - DR8
      - The CMFB loop, with feedback factor 1, reaches about 28 degrees at a
        30 MHz GBW.
@@ -102,7 +108,7 @@ that covers it. Pending keys are listed in ``signoff/pending``.
      - serious
      - signoff/core.toml of kind analog, and the layout key in
        signoff/channel.toml.
-     - pending (``layout``).
+     - ``signoff/core.toml``: DRC in KLayout and Magic, LVS and extraction.
    * - DR12
      - Offsets of 250, 500 and 750 kHz put HD2 and HD3 of the wanted tone on
        the rejection bins.
@@ -169,8 +175,10 @@ A second reading of the plan, again without simulation, added two cases.
        model; a three-tone transistor run at a 5 MHz LO is recorded.
      - rows hr3_5m and hr5_5m (mix5 at ff_cold, at least 28 dB); the first
        run read 30.8 and 36.2 dB against 44.1 and 45.9 dB at 25 MHz
-       (``runs/mix5_ff_cold.txt``), so the case holds in part. The model term
-       is pending (``lo-sweep``).
+       (``runs/mix5_ff_cold.txt``), so the case holds in part. The model's
+       lo_sweep carries N(t) g_ds against the commutated C_bb (row
+       hr_band_model), and the planted slip that draws the slices' NMOS at
+       0.15 um, which triples g_ds, takes it below 28 dB at 5 MHz.
    * - R2-2
      - The sequencer registers its outputs on clk and the channel resamples
        them on the same edge, while the code table changes them 2.5 ns after
@@ -183,9 +191,13 @@ A second reading of the plan, again without simulation, added two cases.
        table does, and the flow bounds them with minimum and maximum output
        delays that cover the retiming flip-flops' setup, hold and clock
        delay.
-     - pending (``sequencer-rtl``, ``sequencer-flow``); the retiming
-       flip-flop's sampling window, 0 to 220 ps after the clock pin edge at
-       tt and ss_cold, is measured by hand with the driver bench.
+     - the sequencer testbench samples every output 1 ns after each rising
+       edge as well, where it must still hold the previous code (row
+       sequencer_failures); the flow's SDC bounds the outputs with the
+       retiming flip-flop's sampling window, 0 to 220 ps after the clock pin
+       edge at tt and ss_cold (measured by hand with the driver bench), the
+       code buffers' delay and 0.1 ns of clock offset (rows sequencer_setup
+       and sequencer_hold).
 
 The gate-bias bypass (a switch across R_bias, closed while reset is asserted,
 with R_bias back at 100 kOhm and a reset input on the channel) was reviewed on

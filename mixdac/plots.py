@@ -112,7 +112,10 @@ def plot_spectrum(frequencies, amplitudes, path, top=3e6):
     keep = (frequencies > 0) & (frequencies <= top)
     figure, axes = plt.subplots(figsize=SIZE)
     level = 20 * np.log10(np.maximum(amplitudes[keep], 1e-9))
-    axes.plot(frequencies[keep] / 1e6, level, marker=".", linewidth=0.8)
+    floor = np.floor(level.min() / 10) * 10 - 10
+    axes.vlines(frequencies[keep] / 1e6, floor, level, linewidth=1.5)
+    axes.plot(frequencies[keep] / 1e6, level, "o", markersize=3)
+    axes.set_ylim(floor, level.max() + 12)
     tones = BENCHES["mix25"].tones
     for name, label in (("wanted", "LO"), ("third", "3 LO"), ("fifth", "5 LO")):
         bin_level = 20 * np.log10(amplitudes[np.argmin(np.abs(frequencies - tones[name]))])

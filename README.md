@@ -39,6 +39,16 @@ the end of its ramp.
                               └─────────────────────────────────────────────────┘
 ```
 
+The sequencer (`rtl/sequencer.sv`) accumulates the tuning word into a 16-bit
+phase, f_LO = ftw x 200 MHz / 65536, split into two 8-bit halves with a
+registered carry. The phase starts at a sixteenth of a turn after reset and on
+every change of the word, and a quarter-wave table of round(13 sin) and a
+thermometer decoder turn it into the 13 code lines and the sign, launched on
+the falling clock edge. Every channel bench runs it in Icarus through ngspice's
+d_cosim. A real-number model of the channel (`model/`), whose unit weights,
+delays, gate load, slice conductance and baseband stage come from short block
+runs at the same corner, carries the rejection across the band.
+
 ## Layout
 
 The core (slices, row-end dummies, every line's last stage and the commutator)
@@ -63,69 +73,76 @@ it matches the schematic and holds Magic's capacitance.
 
 ## Results
 
-All figures in this section come from one clean-clone run of `.ci/run` on
-commit fcc9581, which ran `signoff run` on `signoff/channel.toml` (SIGNOFF
-OPEN: every transistor row met, the model and sequencer rows open) and on
-`signoff/core.toml` (SIGNOFF PASS). Every channel bench that holds the core
-simulates it from its extracted layout (C-only, fingers merged), and the other
-blocks from their schematics with junction areas. The worst value over the row's corners is
-given, with the range over all of them.
+The datasheet (`doc/datasheet.md`) gives every row with its conditions, the
+noise estimate, the sequencer's timing, area and power, and the curves. All
+figures here come from one clean-clone run of `.ci/run` on commit 948e327,
+which ran `signoff run` on `signoff/channel.toml` and on `signoff/core.toml`;
+both ended SIGNOFF PASS. Every channel bench that holds the core simulates it
+from its extracted layout (C-only, fingers merged), the other blocks from their
+schematics with junction areas, and the sequencer's RTL in Icarus through
+d_cosim. The worst value over the row's corners is given, with the range.
 
 | Row | Limit | Worst | At | Range |
 |---|---|---|---|---|
-| HR3, 25 MHz LO | at least 34 dB | 39.2 dB | ss_hot | 39.2 to 44.6 |
-| HR5, 25 MHz LO | at least 34 dB | 39.8 dB | ss_hot | 39.8 to 46.6 |
-| HR3, mismatch, 8 samples at tt | at least 30 dB | 43.8 dB | sample 6 | 43.8 to 46.2 |
-| HR5, mismatch, 8 samples at tt | at least 30 dB | 45.2 dB | sample 3 | 45.2 to 47.5 |
+| HR3, 25 MHz LO | at least 34 dB | 39.4 dB | ss_hot | 39.4 to 44.7 |
+| HR5, 25 MHz LO | at least 34 dB | 40.7 dB | ss_cold | 40.7 to 50.4 |
+| HR3, mismatch, 8 samples at tt | at least 30 dB | 43.1 dB | sample 6 | 43.1 to 44.7 |
+| HR5, mismatch, 8 samples at tt | at least 30 dB | 45.8 dB | sample 6 | 45.8 to 47.1 |
 | Conversion gain, 25 MHz LO | 12 to 24 dB | 15.3 dB | ss_cold | 15.3 to 19.6 |
 | Analog power, 25 MHz LO | at most 12 mW | 4.66 mW | tt | |
 | Conversion gain, 13.56 MHz channel, tt | 12 to 24 dB | 17.8 dB | tt | |
-| Conversion gain, 13.56 MHz channel | 12 to 24 dB | 15.5 dB | ss_cold | 15.5 to 19.7 |
+| Conversion gain, 13.56 MHz channel | 12 to 24 dB | 15.5 dB | ss_cold | 15.5 to 19.8 |
 | OTA differential phase margin | at least 55 deg | 72.1 deg | ff_cold | 72.1 to 77.2 |
 | CMFB phase margin | at least 45 deg | 90.0 deg | ff_cold | 90.0 to 95.0 |
 | Start-up to within 10 mV | at most 100 us | 0.88 us | ss_cold | 0.57 to 0.88 |
+| HR3 or HR5 over 64 words, 5 to 25 MHz (model, tt) | at least 28 dB | 33.5 dB | 5.0 MHz | |
+| Model gain less transistor gain, 25 MHz LO | within 1 dB | +0.09 dB | ff_cold | +0.02 to +0.09 |
+| Sequencer testbench failures | 0 | 0 | | 8369 cycles compared |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | |
+| Sequencer clock period | at most 5 ns | 5 ns | | |
+| Sequencer setup slack, 3 corners, 5 % derate | at least 0 | 0.154 ns | ss_n40C_1v60 | |
+| Sequencer hold slack, 3 corners, 5 % derate | at least 0 | 0.208 ns | ff_n40C_1v95 | |
+| Sequencer routing violations | 0 | 0 | | |
+| Sequencer power, default activity (stretch) | | 1.64 mW | tt_025C_1v80 | |
 | DSB noise figure, 25 MHz, estimate from .noise (stretch) | at most 10 dB | 9.75 dB | tt | |
-| HR3, 5 MHz LO (project row) | at least 28 dB | 30.5 dB | ff_cold | |
-| HR5, 5 MHz LO (project row) | at least 28 dB | 36.6 dB | ff_cold | |
+| HR3, 5 MHz LO (project row) | at least 28 dB | 29.8 dB | ff_cold | |
+| HR5, 5 MHz LO (project row) | at least 28 dB | 34.3 dB | ff_cold | |
+| Gate attenuation step, code 12 over 5 (project row) | within 0.4 % | 0.31 % | ff_cold | 0.20 to 0.31 % |
+| Weight compression G(12)/12 over G(5)/5 (project row) | at least 0.979 | 0.995 | ff_cold | |
 | Unit pulse error (project row) | within 20 ps | 9.2 ps | ss_cold | -1.2 to 9.2 |
 | Unit and sign edge spread (project row) | at most 40 ps | 13.8 ps | ss_hot | 6.6 to 13.8 |
 | Commutator gap, rising and falling sign (project rows) | within 40 ps | 28.8 ps | ss_cold | 0.6 to 28.8 |
 | Last-stage ramp (project row) | at most 60 ps | 53.2 ps | ss_hot | 27.9 to 53.2 |
 | OTA tail Vds - Vdsat (project row) | at least 100 mV | 158 mV | ss_cold | 158 to 502 |
-| x - vcm, corners (project row) | within 100 mV | 11.9 mV | ss_cold | -9.7 to 11.9 |
-| x - vcm, mismatch (project row) | within 100 mV | -24.5 mV | tt sample 2 | -24.5 to -0.7 |
+| x - vcm, corners (project row) | within 100 mV | 12.2 mV | ss_cold | -6.8 to 12.2 |
+| x - vcm, mismatch (project row) | within 100 mV | -24.4 mV | tt sample 2 | -24.4 to -0.7 |
 | R_bias share of front-end noise at 25 MHz (project row) | at most 0.01 | 0.0055 | tt | |
 
-The driver-timing rows come from the driver bench, whose slices and commutator
-are schematics loaded with the wiring capacitance of the extracted core. The
-core's own row, in `signoff/core.toml` at tt, ss_hot and ff_cold, is the worse
-of HR3 and HR5 of the core's conversion waveform at a 25 MHz LO: 41.4 dB at
-ss_hot (41.4 to 50.9, at least 34). DRC is clean in KLayout and Magic, LVS
-matches, and both planted faults (an x via left out of one unit, and the CMFB
-inputs swapped) were caught.
-
-The noise estimate of the same run is 9.75 dB at a 25 MHz LO, 9.63 dB at the
-13.56 MHz channel and 9.83 dB at the 6.78 MHz channel, with R_bias at 0.5 %,
-1.6 % and 5.8 % of the front end's noise.
+The core's own row, in `signoff/core.toml` at tt, ss_hot and ff_cold, is the
+worse of HR3 and HR5 of the core's conversion waveform at a 25 MHz LO: 41.4 dB
+at ss_hot (41.4 to 50.9, at least 34). DRC is clean in KLayout and Magic, LVS
+matches, and all four planted faults were caught: an x via left out of one unit
+(LVS), the CMFB inputs swapped (cmfb_pm), the slices' NMOS drawn and netlisted
+at 0.15 um (hr_band_model, the model's rejection at the low end of the band),
+and the carry reaching the accumulator's high half a cycle late
+(sequencer_failures).
 
 | Bench | Runs | Time of one run | In all |
 |---|---|---|---|
-| mix25 | 4 corners and 8 mismatch samples | 9.1 to 11.1 min | 123 min |
-| startup | 4 | 7.0 to 7.5 min | 29 min |
-| mix13 | 4 | 5.1 to 7.0 min | 23 min |
-| mix5 | 1 | 10.6 min | 11 min |
-| core (core configuration) | 3 | 1.2 to 1.4 min | 4 min |
-| noise, driver timing, stability | 9 | under 0.6 min | 1.4 min |
+| mix25 | 4 corners and 8 mismatch samples | 11.2 to 15.7 min | 158 min |
+| mix13 | 4 | 5.6 to 8.1 min | 26 min |
+| startup | 4 | 5.6 to 6.3 min | 23 min |
+| agreement | 4 | 4.4 to 6.0 min | 20 min |
+| mix5 | 1 | 16.6 min | 17 min |
+| flow | 1 | 6.1 min | 6 min |
+| lo_sweep | 1 | 2.1 min | 2 min |
+| noise, driver timing, stability, sequencer | 14 | under 0.7 min | 2 min |
 
-The run times are those of each ngspice run in that CI run, with 8 running in
-parallel on 8 cores. `.ci/run` printed 186.6 CPU minutes for the channel's
-configuration and 4.2 for the core's, 190.8 in all, and took 33 minutes. A
-second clean-clone run, of c8a19c1 beside the locked limits (lock check
-passed), gave the same figures and printed 195.5 CPU minutes in 34 minutes,
-and a third, of e8b02f7, whose benches take their simulator options from the
-shared fixture, gave the same figures again and printed 196.9.
-That is over the 160 core-minutes that fit two cores, and the row stays on the
-pending list with the levers tried (see the design notes).
+The times are the wall times of each run in that CI run, with 8 running at once
+on 8 cores. `.ci/run` printed 255.5 CPU minutes for the channel's configuration
+and 4.9 for the core's, 260.4 in all, and took 49 minutes. That is over the 200
+core-minutes that fit two cores, and the row stays on the pending list with the
+levers tried (see the design notes).
 
 Rows not met, and parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -164,6 +181,9 @@ Runs made by hand outside CI, each recorded in `runs/`:
 | `make mix5` | three tones at a 5 MHz LO at ff_cold |
 | `make retune` | the 13.56 MHz channel at tt after a retune from 25 MHz without reset, beside mix13 |
 | `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | mix25 at ss_hot with the mismatch samples, a run that no row holds |
+| `make lo-sweep` | lo_sweep at tt, its curve copied to `runs/lo_sweep_tt.csv` |
+| `make plots` | the datasheet's curves in `doc/`, from the last `signoff run` of the channel and `runs/lo_sweep_tt.csv` |
+| `make sequencer`, `make flow` | the sequencer's testbenches, and its OpenROAD flow with OpenSTA |
 | `make picture` | the layout picture in `doc/` |
 
 ## Files

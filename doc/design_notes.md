@@ -262,6 +262,32 @@ budget. Its three offsets still land the wanted tone's HD2 and HD3
 The start-up run was cut from 6 to 3 us by the gate-bias bypass, which holds g
 at vcm while reset is asserted, so no R_bias C_ac settling is left to record.
 
+With the sequencer, the flow and the model in the run, the clean-clone run of
+948e327 printed 260.4 CPU minutes against the 200 allowed at the release. Its
+mixing runs took 11 to 16 minutes each against 9 to 11 with the code table. In
+a 0.3 us probe of mix25 at tt, the RTL through d_cosim took 9 % more time points
+and 16 % more Newton iterations than the table, and the rest of the rise is
+contention among the runs sharing the machine. The new benches added about 28
+(agreement 20, the flow 6, lo_sweep 2). The levers tried for this release, each
+on mix25 at tt and ss_hot unless said:
+
+| Lever | Figures moved (gain, HR3, HR5) | CPU | Kept |
+|---|---|---|---|
+| `vntol=1e-5` | 0, +0.7, -1.2 dB at tt; 0, -0.2, -0.4 dB at ss_hot | -15 % in a 0.2 us probe | no |
+| `trtol` 14 in place of 7 | 0, +2.3, +1.4 dB at tt; 0, -0.1, -0.9 dB at ss_hot | -15 % | no |
+| both | 0, +1.6, -2.8 dB at tt | | no |
+| KLU solver | | 0.5 us did not finish in 3.5 min against 81 s | no |
+| window from 0.3 us, not 0.5 us (a record 0.2 us shorter) | HR3 up to 0.33 dB at ff_cold and ss_cold, x - vcm 4 mV at ff_cold | -5 % of the mixing runs | no |
+| the sequencer clocked by a digital oscillator, not through a bridge from the bench clock | | -3 % in a 0.3 us probe | no |
+| mix13 read by a sine fit over 0.48 us | gain from 17.47 to 18.03 dB over window starts from 0.25 to 1 us, against 17.78 dB | -50 % of mix13 | no |
+| start-up record of 2 us, not 3 us | settling at ss_cold 0.88 us in both | -1 min a corner | yes |
+| the flow on one thread | same figures | 350 s, against 348 to 560 s on eight | yes |
+
+The window shift was not kept: x - vcm at ff_cold still moved by 4 mV between
+the two windows, which points to a slow tail inside the earlier window, such as
+the R_bias C_ac one (0.7 us) that the codes' first gate-load step would set off.
+The row stays pending.
+
 ## R_bias of 100 kOhm left the gate charge step unsettled
 
 With the reset bypass in place R_bias went back to 100 kOhm for its noise at

@@ -1,7 +1,10 @@
 # Recorded runs
 
-Each file is the output of a make target, run by hand outside CI, as it printed
-it. Failures are kept as they came.
+Each text file is the output of a make target, run by hand outside CI, as it
+printed it, and each CSV a copy of what a run wrote. Failures are kept as they
+came. The datasheet's curves (`doc/gain_corners.png`, `doc/rejection_band.png`,
+`doc/spectrum_25m.png`) are drawn by `python3 -m mixdac.plots` from the two
+CSVs of 948e327 and that run's mix25 record at tt.
 
 | File | Made by | Circuits and benches of |
 |---|---|---|
@@ -11,6 +14,8 @@ it. Failures are kept as they came.
 | mix25_tone20_tt.txt, mix25_tone20_ss_hot.txt | `make tone-level` | fcc9581 |
 | mix25_ss_hot_mismatch.txt | `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | fcc9581 |
 | mix13_retune_tt.txt | `make retune` | 542b43a |
+| lo_sweep_tt.csv | the lo_sweep bench's curve, copied from the clean-clone CI run of 948e327 (`build/signoff/channel/spec/lo_sweep/tt/lo_sweep.csv`); `make lo-sweep` writes the same file from a run of its own | 948e327 |
+| signoff_values_948e327.csv | signoff's `spec/values.csv` of the channel, copied from the same CI run | 948e327 |
 
 Every row of the crossed-corner run was met: the stability, driver-timing and
 core benches at sf, fs, ff at 125 C and 1.62 V, ss at -40 C and 1.62 V with res
