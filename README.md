@@ -140,7 +140,10 @@ and the carry reaching the accumulator's high half a cycle late
 
 The times are the wall times of each run in that CI run, with 8 running at once
 on 8 cores. `.ci/run` printed 255.5 CPU minutes for the channel's configuration
-and 4.9 for the core's, 260.4 in all, and took 49 minutes. That is over the 200
+and 4.9 for the core's, 260.4 in all, and took 49 minutes. A second clean-clone
+run, of 09beacd (the datasheet, its curves and these notes on top), gave the
+same figures in every row, both verdicts SIGNOFF PASS, and printed 263.2 CPU
+minutes in 46 minutes. That is over the 200
 core-minutes that fit two cores, and the row stays on the pending list with the
 levers tried (see the design notes).
 

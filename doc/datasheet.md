@@ -73,7 +73,7 @@ Sequencer (rtl/sequencer.sv):
 | Supply vdd | 1.62 | 1.8 | 1.98 | V |
 | Junction temperature | -40 | 27 | 125 | C |
 | Clock frequency | | 200 | | MHz |
-| Clock edges (10 to 90 %) | | 100 | | ps |
+| Clock edges, 0 to 100 % | | 100 | | ps |
 | Bias reference current | | 10 | | uA |
 | RF source impedance | | 50 | | ohm |
 | Baseband load, each output | | 2 | | pF |
@@ -84,7 +84,7 @@ supply of their own, as in every bench.
 
 ## Electrical characteristics
 
-Every figure is the worst over the locked corners (tt at 1.8 V and 27 C,
+Every figure is the worst over the specification's corners (tt at 1.8 V and 27 C,
 ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C, ff_cold at 1.98 V and
 -40 C, with resistors and capacitors at their matching extremes) or over the 8
 fixed-seed mismatch samples at tt, from the clean-clone CI run of commit
