@@ -5,12 +5,7 @@ agreement: single-tone conversion at a 25 mhz lo, against the model
 .include ../circuits/channel.spice
 .include fixture.spice
 .include sequencer.spice
-
-vsup supply 0 {vdd}
-* the channel out of reset from the start, the sequencer's registers reset for
-* the first 10 ns, as in mix25
-vreset reset_source 0 {vdd}
-vsequencer_reset sequencer_reset 0 pwl(0 0 10n 0 10.1n {vdd})
+.include running.spice
 
 * the wanted tone of mix25, 10 mv open circuit through 50 ohm
 vtone rf_source 0 sin(0 10m 25.9375meg)

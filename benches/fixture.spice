@@ -27,7 +27,10 @@ rclk clk_source clk 50
 
 iiref vdd iref 10u
 
-* code lines through buffers on their own supply, from sequencer.spice or table.spice
+* code lines d0 .. dsign, from sequencer.spice or table.spice, through buffers on
+* their own supply
+.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
+abridge [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 dsign] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 asign] bridge
 vlines vlines 0 {vdd}
 xbuf0 a0 0 0 vlines vlines therm0 sky130_fd_sc_hd__buf_2
 xbuf1 a1 0 0 vlines vlines therm1 sky130_fd_sc_hd__buf_2

@@ -2,13 +2,8 @@ mix13_retune: the 13.56 mhz ism channel after a retune from 25 mhz without reset
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
 .include sequencer.spice
+.include running.spice
 .param vdd=1.8
-
-vsup supply 0 {vdd}
-* the channel's reset released long before, the sequencer's registers reset
-* for the first 10 ns, because they start unknown
-vreset reset_source 0 {vdd}
-vsequencer_reset sequencer_reset 0 pwl(0 0 10n 0 10.1n {vdd})
 
 * 800 khz above the lo of tuning word 4443, 10 mv open circuit through 50 ohm
 vtone rf_source 0 sin(0 10m 14359265.137)

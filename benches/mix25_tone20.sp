@@ -2,13 +2,8 @@ mix25_tone20: mix25 with tones of 20 mv
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
 .include sequencer.spice
+.include running.spice
 .param vdd=1.8
-
-vsup supply 0 {vdd}
-* the channel's reset released long before, the sequencer's registers reset
-* for the first 10 ns, because they start unknown
-vreset reset_source 0 {vdd}
-vsequencer_reset sequencer_reset 0 pwl(0 0 10n 0 10.1n {vdd})
 
 * three tones of 20 mv open circuit through 50 ohm
 vtone1 rf_a 0 sin(0 20m 25.9375meg)

@@ -8,6 +8,3 @@ aword [w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] word
 asequencer [clk_digital rst_digital w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0]
 + [d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dsign] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-
-.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
-abridge [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 dsign] [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 asign] bridge

@@ -385,3 +385,34 @@ in a channel that has been running, and reset only the sequencer for the first
 and releases both at 1 us. The bench clock's rising edges were at 0.05 + 5k ns,
 so a release at 1 us met a rising edge in the same picosecond; the clock now
 starts half a period later, which puts every release 2.5 ns from a rising edge.
+
+## Agreement run left in reset
+
+The agreement bench's transistor run first carried its own copy of the mixing
+benches' supply and reset lines. When the mixing benches moved to a reset of
+the sequencer alone, the copy still held the old lines, the sequencer never
+left reset at ss_hot and ff_cold, and the transistor gain read -56 and -41 dB,
+so the row failed as it should. The supply and reset lines of a running
+channel now stand once, in benches/running.spice, which every mixing bench and
+the agreement run include.
+
+## Sequencer outputs too slow for the output budget
+
+The first constraint let the code buffers' input edge be as slow as 0.8 ns, and
+the buffer delay that goes with such an edge put the setup slack at -0.17 ns at
+ss_n40C_1v60. The SDC now caps the outputs' transition at 0.2 ns, for which the
+buffer takes at most 0.35 ns, and the flow sizes the output drivers to it.
+
+## OTA gain read without its load
+
+The model first took the OTA's open-loop gain unloaded, 55 dB at tt. Its output
+resistance is several times R_f, so loaded by the feedback network the gain is
+37 dB, with a second pole near 0.8 GHz. The baseband run now reads the OTA with
+the feedback network as its load and the far ends held, and the model uses two
+poles.
+
+## Quarter-wave table as an array parameter
+
+Icarus 13 accepts neither unpacked nor packed array parameters, so the first
+form of the table's step indices did not compile. They are returned by a
+function with a case statement.
