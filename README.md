@@ -143,7 +143,9 @@ on 8 cores. `.ci/run` printed 255.5 CPU minutes for the channel's configuration
 and 4.9 for the core's, 260.4 in all, and took 49 minutes. A second clean-clone
 run, of 09beacd (the datasheet, its curves and these notes on top), gave the
 same figures in every row, both verdicts SIGNOFF PASS, and printed 263.2 CPU
-minutes in 46 minutes. That is over the 200
+minutes in 46 minutes. A third, of 9b5b824 (the supply and reset lines of the
+mixing benches moved into one include), gave the same figures again, both
+verdicts SIGNOFF PASS, and printed 258.2 CPU minutes in 48 minutes. That is over the 200
 core-minutes that fit two cores, and the row stays on the pending list with the
 levers tried (see the design notes).
 
