@@ -1,7 +1,7 @@
 PYTHON ?= python3
 TABLES := build/tables
 
-.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune sequencer flow lo-sweep plots clean
+.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune accuracy spurs sequencer flow lo-sweep plots clean
 
 all: tables rtl layout extracted
 
@@ -9,12 +9,12 @@ tables: $(TABLES)/mix25.table $(TABLES)/mix25_stagger.table
 
 $(TABLES)/mix25.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
-	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 920 --first-edge 0 --out $@
+	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 1140 --first-edge 0 --out $@
 
 # code lines spread over 1 ns, sign last, rising changes a further 150 ps late
 $(TABLES)/mix25_stagger.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
-	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 920 --first-edge 0 --stagger-ps 1000 --skew-ps 150 --out $@
+	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 1140 --first-edge 0 --stagger-ps 1000 --skew-ps 150 --out $@
 
 # the sequencer as the channel benches run it through d_cosim
 rtl: build/rtl/sequencer.vvp
@@ -98,6 +98,33 @@ tone-level: tables rtl layout extracted
 retune: tables rtl layout extracted
 	mkdir -p runs
 	for bench in mix13_retune mix13; do signoff sim benches/extra.toml $$bench --corner tt 2>&1; done | tee runs/mix13_retune_tt.txt
+
+# mix25 with one line changed: a tighter solver option after the supply line,
+# or one harmonic tone inverted through its sin phase
+TIGHTER := reltol_5e-4 reltol_2.5e-4 reltol_1.25e-4 xtrtol_3.5
+VARIANTS := $(TIGHTER:%=build/variants/mix25_%.sp) build/variants/mix25_invert3.sp build/variants/mix25_invert5.sp
+
+RELATIVE := s|^\.include \([a-z_]*\.spice\)|.include ../../benches/\1|
+
+build/variants/mix25_invert%.sp: benches/mix25.sp
+	@mkdir -p build/variants
+	sed -e '$(RELATIVE)' -e 's|^\(vtone$* .*sin([^)]*\))|\1 0 0 180)|' $< > $@
+
+build/variants/mix25_%.sp: benches/mix25.sp
+	@mkdir -p build/variants
+	sed -e '$(RELATIVE)' -e 's|^\(\.param vdd=.*\)|\1\n.option $(subst _,=,$*)|' $< > $@
+
+# mix25 at tt and ss_hot under tighter tolerances and with each harmonic tone
+# inverted in turn, against mix25 as CI runs it
+ACCURACY := mix25 $(subst .,p,$(TIGHTER:%=mix25_%)) mix25_invert3 mix25_invert5
+accuracy: tables rtl layout extracted $(VARIANTS)
+	mkdir -p runs
+	signoff sim benches/accuracy.toml $(ACCURACY) --corner tt,ss_hot -j 4 --out build/signoff/accuracy
+	$(PYTHON) -m mixdac.accuracy build/signoff/accuracy | tee runs/accuracy.txt
+
+# the sequence's largest close-in spurs over the lo_sweep words, for the datasheet
+spurs:
+	$(PYTHON) -c "from mixdac.model.__main__ import SWEEP_WORDS; print(*SWEEP_WORDS)" | xargs $(PYTHON) -m mixdac.floor > runs/spurs.md
 
 clean:
 	rm -rf build

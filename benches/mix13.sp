@@ -1,5 +1,4 @@
 mix13: conversion of the 13.56 mhz ism channel
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
 .include sequencer.spice
 .include running.spice

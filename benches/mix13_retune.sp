@@ -1,5 +1,4 @@
 mix13_retune: the 13.56 mhz ism channel after a retune from 25 mhz without reset
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
 .include sequencer.spice
 .include running.spice

@@ -1,21 +1,20 @@
 mix25_tone20: mix25 with tones of 20 mv
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
 .include sequencer.spice
 .include running.spice
 .param vdd=1.8
 
 * three tones of 20 mv open circuit through 50 ohm
-vtone1 rf_a 0 sin(0 20m 25.9375meg)
-vtone3 rf_b rf_a sin(0 20m 75.625meg)
-vtone5 rf_source rf_b sin(0 20m 125.3125meg)
+vtone1 rf_a 0 sin(0 20m 25.390625meg)
+vtone3 rf_b rf_a sin(0 20m 75.9765625meg)
+vtone5 rf_source rf_b sin(0 20m 125.5859375meg)
 rrf rf_source rf 50
 
 .model word d_source(input_file="$ROOT/benches/word_8192.table")
 
 .save v(bbp) v(bbn) v(xdut.xcore.x) v(xdut.vcm) v(vdd) i(vsup)
 .control
-tran 0.2n 3.7u 0 0.2n
+tran 0.2n 5.62u 0 0.2n
 let bbp = v(bbp)
 let bbn = v(bbn)
 let x = v(xdut.xcore.x)

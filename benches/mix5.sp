@@ -1,21 +1,20 @@
 mix5: three-tone conversion at a 5 mhz lo
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.spice
 .include sequencer.spice
 .include running.spice
 .param vdd=1.8
 
 * lo of tuning word 1638, three tones of 10 mv open circuit through 50 ohm
-vtone1 rf_a 0 sin(0 10m 5936279.297)
-vtone3 rf_b rf_a sin(0 10m 15621337.891)
-vtone5 rf_source rf_b sin(0 10m 25306396.484)
+vtone1 rf_a 0 sin(0 10m 5389404.296875)
+vtone3 rf_b rf_a sin(0 10m 15972900.390625)
+vtone5 rf_source rf_b sin(0 10m 25579833.984375)
 rrf rf_source rf 50
 
 .model word d_source(input_file="$ROOT/benches/word_1638.table")
 
 .save v(bbp) v(bbn) v(xdut.xcore.x) v(xdut.vcm) v(vdd) i(vsup)
 .control
-tran 0.2n 3.7u 0 0.2n
+tran 0.2n 5.62u 0 0.2n
 let bbp = v(bbp)
 let bbn = v(bbn)
 let x = v(xdut.xcore.x)

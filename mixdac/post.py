@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from mixdac import floor
+
 COLUMNS = ("time", "bbp", "bbn", "x", "vcm", "supply_v", "supply_i")
 GRID_STEP = 50e-12
 
@@ -16,15 +18,25 @@ class Bench:
     stop: float
     tones: dict = field(default_factory=dict)
     amplitude: float = 10e-3
+    word: int = 0
 
+
+# Three tones on bins 2, 5 and 3 of a 5.12 us window. No product of up to three
+# of them lands on a bin of another, through any lo harmonic up to the 15th,
+# except second-order ones, which need an even lo harmonic.
+SETTLE = 0.5e-6
+RECORD = 5.12e-6
+BIN = 1 / RECORD
+THREE_TONES = {"wanted": 2 * BIN, "third": 5 * BIN, "fifth": 3 * BIN}
+HARMONICS = {"wanted": 1, "third": 3, "fifth": 5}
 
 # tones are baseband offsets, each on its own bin of the coherent window
 BENCHES = {
-    "mix25": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}),
+    "mix25": Bench(SETTLE, SETTLE + RECORD, THREE_TONES, word=8192),
     "mix13": Bench(0.5e-6, 1.75e-6, {"wanted": 800e3}),
     "mix13_retune": Bench(1.0e-6, 2.25e-6, {"wanted": 800e3}),
-    "mix5": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}),
-    "mix25_tone20": Bench(0.5e-6, 3.7e-6, {"wanted": 937.5e3, "third": 625e3, "fifth": 312.5e3}, 20e-3),
+    "mix5": Bench(SETTLE, SETTLE + RECORD, THREE_TONES, word=1638),
+    "mix25_tone20": Bench(SETTLE, SETTLE + RECORD, THREE_TONES, 20e-3, word=8192),
 }
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -134,17 +146,31 @@ def amplitude(grid, values, frequency):
     return 2 * abs(np.sum(values * np.exp(-1j * phase))) / len(grid)
 
 
-def figures(bench_name, record):
-    bench = BENCHES[bench_name]
-    length = bench.stop - bench.start
-    for name, frequency in bench.tones.items():
+def tone_levels(time, values, start, stop, tones):
+    """{name: amplitude} of tones on bins of the window [start, stop).
+
+    A record that holds exactly the uniform samples of the window (the model's)
+    is read as it is; any other is first resampled onto the common grid.
+    """
+    length = stop - start
+    for name, frequency in tones.items():
         cycles = frequency * length
         if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-            raise ValueError(f"{bench_name} tone {name} is not on a bin of the window")
+            raise ValueError(f"tone {name} is not on a bin of the window")
+    time = np.asarray(time, dtype=float)
+    step = length / len(time) if len(time) else 0.0
+    uniform = (len(time) > 1 and abs(time[0] - start) < 1e-3 * step
+               and np.allclose(np.diff(time), step, rtol=1e-6, atol=1e-15))
+    if not uniform:
+        time, resampled = resample({"time": time, "values": np.asarray(values)}, start, stop)
+        values = resampled["values"]
+    return {name: amplitude(time, values, frequency) for name, frequency in tones.items()}
 
+
+def figures(bench_name, record):
+    bench = BENCHES[bench_name]
     grid, values = resample(record, bench.start, bench.stop)
-    output = values["bbp"] - values["bbn"]
-    tone = {name: amplitude(grid, output, frequency) for name, frequency in bench.tones.items()}
+    tone = tone_levels(record["time"], record["bbp"] - record["bbn"], bench.start, bench.stop, bench.tones)
 
     result = {"gain_db": 20 * math.log10(tone["wanted"] / bench.amplitude)
               if tone["wanted"] > 0 else -math.inf}
@@ -152,6 +178,10 @@ def figures(bench_name, record):
         if name in tone:
             result[figure] = (20 * math.log10(tone["wanted"] / tone[name])
                               if tone[name] > 0 and tone["wanted"] > 0 else math.inf)
+    if bench.word:
+        plan = [(HARMONICS[name], frequency) for name, frequency in bench.tones.items()]
+        floors = floor.rejection(bench.word, plan, bench.start, bench.stop)
+        result["hr3_floor_db"], result["hr5_floor_db"] = floors[3], floors[5]
     result["power_mw"] = 1e3 * float(np.mean(values["supply_v"] * values["supply_i"]))
     result["x_vcm_mv"] = 1e3 * float(np.mean(values["x"] - values["vcm"]))
     # spikes are narrower than the grid, so the peak is read from the simulator's own points

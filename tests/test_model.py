@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mixdac import budget, sequence
-from mixdac.model import baseband, channel, core, rnm, spice
+from mixdac import budget, post, sequence
+from mixdac.model import baseband, core, rnm, spice
 from mixdac.model import __main__ as command
 from mixdac.post import RecordError
 
@@ -43,6 +43,19 @@ def test_deck_takes_cells_from_the_netlist(tmp_path):
     assert ".subckt cell" not in text and ".subckt unused" not in text
     assert f'input_file="{DECK}/benches/word.table"' in text
     assert "tran 1n 10n" in text
+
+
+def test_plain_deck_gets_the_header_and_loses_its_own_corner(tmp_path):
+    deck = spice.write_deck(DECK / "benches" / "plain_demo.sp", tmp_path, DECK / "header.spice",
+                            DECK / "netlist.spice", root=DECK, circuits=DECK / "circuits")
+    lines = deck.read_text().splitlines()
+    assert lines[0].startswith("plain_demo:")
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == [f'.include "{DECK / "header.spice"}"', f'.include "{DECK / "netlist.spice"}"']
+    assert not any(line.startswith(".lib") or line.startswith(".param vdd") for line in lines)
+    # top is no cell of the netlist, so it comes from circuits/ with what it calls
+    assert ".subckt top a b vdd vss" in lines and ".subckt helper a b vdd vss" in lines
+    assert "rload b 0 1k" in lines
 
 
 def test_deck_without_its_netlist_fails(tmp_path):
@@ -274,32 +287,49 @@ def test_ac_record_missing_a_column_fails(tmp_path):
         baseband.read(path)
 
 
-# transistor run's gain
+# one reader for the model and the transistors
 
-def channel_record(amplitude=0.076, stop=channel.RUN, step=0.2e-9):
-    time = np.arange(0, stop + step / 2, step)
-    tone = amplitude * np.sin(2 * math.pi * channel.TONE * time + 0.7)
-    ripple = 2e-3 * np.sin(2 * math.pi * 25e6 * time) + 2e-3 * np.sin(2 * math.pi * (50e6 + channel.TONE) * time)
-    settling = 0.05 * np.exp(-time / 30e-9)
-    output = 3e-3 + tone + ripple + settling
-    return {"time": time, "bbp": 0.9 + output / 2, "bbn": 0.9 - output / 2}
+def uneven(start, stop, seed=5):
+    steps = np.random.default_rng(seed).uniform(0.05e-9, 0.6e-9, int(stop / 0.05e-9))
+    time = np.concatenate([[start], start + np.cumsum(steps)])
+    return np.append(time[time < stop], stop)
 
 
-def test_short_sine_fit_known_answer():
-    gain = channel.gain_db(channel_record())
-    assert gain == pytest.approx(20 * math.log10(0.076 / channel.LEVEL), abs=0.01)
-    doubled = channel.gain_db(channel_record(amplitude=0.152))
-    assert doubled - gain == pytest.approx(20 * math.log10(2), abs=0.02)
+def test_model_plan_covers_the_window_on_the_same_bins():
+    for bench in ("mix13", "mix5"):
+        window = post.BENCHES[bench]
+        plan = command.model_plan(bench)
+        assert plan.words == [command.WORDS[bench]]
+        assert plan.settle == window.start and plan.settle + plan.record >= window.stop
+        assert [offset for _, offset, _ in plan.tones] == list(window.tones.values())
+    assert [harmonic for harmonic, _, _ in command.model_plan("mix5").tones] == [1, 3, 5]
 
 
-def test_channel_record_too_short_fails():
+@pytest.mark.parametrize("bench", ["mix13", "mix5"])
+def test_model_and_transistor_records_read_alike(bench):
+    window = post.BENCHES[bench]
+    plan = command.model_plan(bench)
+    levels = {name: 0.05 / (index + 1) for index, name in enumerate(window.tones)}
+
+    def signal(time):
+        return sum(level * np.sin(2 * math.pi * window.tones[name] * time + 0.4)
+                   for name, level in levels.items()) + 2e-3 * np.sin(2 * math.pi * 25e6 * time)
+
+    model_time = plan.settle + np.arange(int(round(plan.record / plan.sample))) * plan.sample
+    model = command.model_levels({command.WORDS[bench]: (model_time, signal(model_time))}, bench)
+    transistor_time = uneven(0.0, window.stop + 0.05e-6)
+    transistors = post.tone_levels(transistor_time, signal(transistor_time), window.start, window.stop,
+                                   window.tones)
+    for name, level in levels.items():
+        assert model[name] == pytest.approx(level, rel=2e-3)
+        assert transistors[name] == pytest.approx(level, rel=2e-3)
+
+
+def test_record_short_of_the_window_fails():
+    window = post.BENCHES["mix13"]
+    time = uneven(0.0, window.stop - 0.1e-6)
     with pytest.raises(RecordError, match="does not cover"):
-        channel.gain_db(channel_record(stop=0.6e-6))
-
-
-def test_missing_channel_record_fails(tmp_path):
-    with pytest.raises(RecordError, match="missing"):
-        channel.read(tmp_path / "record.txt")
+        post.tone_levels(time, np.sin(time), window.start, window.stop, window.tones)
 
 
 # model files
@@ -440,13 +470,14 @@ def test_unit_edges_move_the_gain_their_own_way(model, edge):
 
 def test_slice_conductance_costs_most_at_the_low_end(model):
     # the commutated C_bb is five times the impedance at a 5 MHz LO, so the
-    # third-harmonic error that the slices' conductance adds is several times larger
+    # third-harmonic error that the slices' conductance adds is several times
+    # larger; the sequence's own spurs at 5 MHz add to it as vectors
     plan = rnm.Plan([1638, 8192])
     plain = run_model(model, ideal_parameters(), plan, "plain")
     loaded = run_model(model, ideal_parameters(slice_gds=60e-6, switch_on=40.0), plan, "loaded")
     added = {word: 10 ** (-loaded[word]["hr3_db"] / 20) - 10 ** (-plain[word]["hr3_db"] / 20) for word in plan.words}
     assert added[8192] > 0.003
-    assert added[1638] > 3 * added[8192]
+    assert added[1638] > 2.5 * added[8192]
 
 
 def test_icarus_runs_the_same_model(model, tmp_path):
@@ -486,11 +517,18 @@ def test_worst_rejection_in_both_orders():
 def test_sweep_curve(tmp_path):
     path = tmp_path / "curve.csv"
     command.write_curve(path, {8192: {"hr3_db": 45.0, "hr5_db": 50.0, "gain_db": 17.6},
-                               1638: {"hr3_db": 33.0, "hr5_db": 38.0, "gain_db": 17.9}})
+                               1638: {"hr3_db": 33.0, "hr5_db": 38.0, "gain_db": 17.9}},
+                        {8192: {3: 55.5, 5: 59.9}, 1638: {3: 51.3, 5: 51.1}})
     lines = path.read_text().splitlines()
-    assert lines[0] == "ftw,f_lo_mhz,hr3_db,hr5_db,gain_db"
-    assert lines[1].startswith("1638,4.998779,33.000,38.000,17.900")
-    assert lines[2].startswith("8192,25.000000,45.000,50.000,17.600")
+    assert lines[0] == "ftw,f_lo_mhz,hr3_db,hr5_db,gain_db,hr3_floor_db,hr5_floor_db"
+    assert lines[1] == "1638,4.998779,33.000,38.000,17.900,51.300,51.100"
+    assert lines[2] == "8192,25.000000,45.000,50.000,17.600,55.500,59.900"
+
+
+def test_sweep_floors_follow_the_plan():
+    floors = command.plan_floors(rnm.Plan([1638, 8192]))
+    assert floors[8192][3] == pytest.approx(55.47, abs=0.05)
+    assert 45 < floors[1638][3] < floors[8192][3]
 
 
 def test_command_without_signoff_fails(monkeypatch, tmp_path):
@@ -501,7 +539,8 @@ def test_command_without_signoff_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    assert command.main(["agreement"]) == 1
+    assert command.main(["mix13"]) == 1
+    assert command.main(["mix5"]) == 1
 
 
 def test_command_exits_non_zero_from_the_shell(tmp_path):

@@ -1,13 +1,13 @@
 import numpy as np
 import pytest
 
-from mixdac import plots
+from mixdac import plots, post
 from mixdac.post import COLUMNS, RecordError
 
-WANTED, THIRD = 937.5e3, 625e3
+WANTED, THIRD, FIFTH = (post.THREE_TONES[name] for name in ("wanted", "third", "fifth"))
 
 
-def record(stop=3.8e-6, points=40001):
+def record(stop=post.SETTLE + post.RECORD + 0.1e-6, points=60001):
     time = np.linspace(0, stop, points)
     differential = 0.07 * np.sin(2 * np.pi * WANTED * time) + 0.0007 * np.cos(2 * np.pi * THIRD * time)
     zeros = np.zeros(points)
@@ -19,12 +19,12 @@ def test_spectrum_known_answer():
     frequencies, amplitudes = plots.spectrum(record())
     assert amplitudes[np.argmin(np.abs(frequencies - WANTED))] == pytest.approx(0.07, rel=0.01)
     assert amplitudes[np.argmin(np.abs(frequencies - THIRD))] == pytest.approx(0.0007, rel=0.02)
-    assert amplitudes[np.argmin(np.abs(frequencies - 312.5e3))] < 1e-5
+    assert amplitudes[np.argmin(np.abs(frequencies - FIFTH))] < 1e-5
 
 
 def test_spectrum_needs_the_whole_window():
     with pytest.raises(RecordError):
-        plots.spectrum(record(stop=3e-6))
+        plots.spectrum(record(stop=post.SETTLE + post.RECORD - 0.5e-6))
 
 
 def write_values(path, rows):

@@ -30,7 +30,7 @@ def columns(times, differential, common=(), x_offset=5e-3):
     common_mode = 0.9 + tones(times, common) if common else np.full(len(times), 0.9)
     output = tones(times, differential)
     vcm = 0.75 + 1e-3 * np.sin(2 * math.pi * 2e6 * times)
-    ripple = np.sin(2 * math.pi * 1.25e6 * times)
+    ripple = np.sin(2 * math.pi * 6 * post.BIN * times)
     return {
         "time": times,
         "bbp": common_mode + output / 2,
@@ -58,15 +58,19 @@ def run_main(directory, bench, monkeypatch, capsys):
     return code, captured.out, captured.err
 
 
+STOP = post.SETTLE + post.RECORD
+WANTED, THIRD, FIFTH = (post.THREE_TONES[name] for name in ("wanted", "third", "fifth"))
+
+
 def parse(text):
     return {name.strip(): float(value) for name, value in
             (line.split("=") for line in text.strip().splitlines())}
 
 
 def mix25_record(directory, **changes):
-    times = uneven_times(3.7e-6)
-    differential = changes.pop("differential", [(937.5e3, 0.1), (625e3, 1e-3), (312.5e3, 1e-4)])
-    common = [(625e3, 0.05), (312.5e3, 0.05), (937.5e3, 0.02)]
+    times = uneven_times(STOP)
+    differential = changes.pop("differential", [(WANTED, 0.1), (THIRD, 1e-3), (FIFTH, 1e-4)])
+    common = [(THIRD, 0.05), (FIFTH, 0.05), (WANTED, 0.02)]
     write_record(directory, columns(times, differential, common), **changes)
 
 
@@ -75,7 +79,8 @@ def test_mix25_known_answer(tmp_path, monkeypatch, capsys):
     code, out, err = run_main(tmp_path, "mix25", monkeypatch, capsys)
     assert code == 0 and err == ""
     figures = parse(out)
-    assert list(figures) == ["gain_db", "hr3_db", "hr5_db", "power_mw", "x_vcm_mv", "x_peak_mv"]
+    assert list(figures) == ["gain_db", "hr3_db", "hr5_db", "hr3_floor_db", "hr5_floor_db", "power_mw",
+                             "x_vcm_mv", "x_peak_mv"]
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.01)
     assert figures["hr3_db"] == pytest.approx(40.0, abs=0.01)
     assert figures["hr5_db"] == pytest.approx(60.0, abs=0.01)
@@ -97,8 +102,8 @@ def test_mix13_known_answer(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_x_peak_reads_a_narrow_spike(sign):
-    times = np.sort(np.append(uneven_times(3.7e-6), [2.0e-6 - 20e-12, 2.0e-6, 2.0e-6 + 20e-12]))
-    data = columns(times, [(937.5e3, 0.1)], x_offset=5e-3)
+    times = np.sort(np.append(uneven_times(STOP), [2.0e-6 - 20e-12, 2.0e-6, 2.0e-6 + 20e-12]))
+    data = columns(times, [(WANTED, 0.1)], x_offset=5e-3)
     data["x"] = data["x"] + sign * 80e-3 * (np.abs(times - 2.0e-6) < 1e-12)
     result = post.figures("mix25", data)
     assert result["x_peak_mv"] == pytest.approx(80 + sign * 5, abs=0.001)
@@ -106,15 +111,15 @@ def test_x_peak_reads_a_narrow_spike(sign):
 
 
 def test_twenty_millivolt_tones_halve_the_gain():
-    data = columns(uneven_times(3.7e-6), [(937.5e3, 0.1), (625e3, 1e-3), (312.5e3, 1e-4)])
+    data = columns(uneven_times(STOP), [(WANTED, 0.1), (THIRD, 1e-3), (FIFTH, 1e-4)])
     ten, twenty = post.figures("mix25", data), post.figures("mix25_tone20", data)
     assert ten["gain_db"] - twenty["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
     assert twenty["hr3_db"] == pytest.approx(ten["hr3_db"], abs=1e-9)
 
 
 def test_wanted_harmonics_miss_rejection_bins(tmp_path):
-    times = uneven_times(3.7e-6)
-    data = columns(times, [(937.5e3, 0.1), (1.875e6, 1e-3), (2.8125e6, 1e-3)])
+    times = uneven_times(STOP)
+    data = columns(times, [(WANTED, 0.1), (2 * WANTED, 1e-3), (3 * WANTED, 1e-3)])
     result = post.figures("mix25", data)
     assert result["hr3_db"] > 80 and result["hr5_db"] > 80
     assert result["gain_db"] == pytest.approx(20.0, abs=0.01)
@@ -123,18 +128,18 @@ def test_wanted_harmonics_miss_rejection_bins(tmp_path):
 @pytest.mark.parametrize("third, fifth, hr3, hr5", [(0.01, 0.001, 20.0, 40.0),
                                                    (0.001, 0.01, 40.0, 20.0)])
 def test_rejection_in_both_orders(tmp_path, third, fifth, hr3, hr5):
-    times = uneven_times(3.7e-6)
-    data = columns(times, [(937.5e3, 0.1), (625e3, third), (312.5e3, fifth)])
+    times = uneven_times(STOP)
+    data = columns(times, [(WANTED, 0.1), (THIRD, third), (FIFTH, fifth)])
     result = post.figures("mix25", data)
     assert result["hr3_db"] == pytest.approx(hr3, abs=0.01)
     assert result["hr5_db"] == pytest.approx(hr5, abs=0.01)
 
 
 def test_uneven_steps_agree_with_uniform():
-    differential = [(937.5e3, 0.1), (625e3, 2e-3), (312.5e3, 5e-4)]
-    uniform = post.figures("mix25", columns(np.linspace(0, 3.7e-6, 7401), differential))
+    differential = [(WANTED, 0.1), (THIRD, 2e-3), (FIFTH, 5e-4)]
+    uniform = post.figures("mix25", columns(np.linspace(0, STOP, 11241), differential))
     times = np.concatenate([uneven_times(2e-6, shortest=0.05e-9, longest=0.2e-9),
-                            np.arange(2.005e-6, 3.7e-6, 1e-9), [3.7e-6]])
+                            np.arange(2.005e-6, STOP, 1e-9), [STOP]])
     uneven = post.figures("mix25", columns(times, differential))
     for name in uniform:
         assert uneven[name] == pytest.approx(uniform[name], abs=0.01)
@@ -184,7 +189,7 @@ FAULTS = {
     "empty record": lambda d: (d / "record.txt").write_text(""),
     "cut last line": cut_last_line,
     "short row": lambda d: replace_token(d, "", column=6),
-    "window not covered": lambda d: drop_rows_after(d, 3.2e-6),
+    "window not covered": lambda d: drop_rows_after(d, STOP - 0.5e-6),
     "garbled number": lambda d: replace_token(d, "1.2x5e-03"),
     "non-finite value": lambda d: replace_token(d, "nan"),
     "no header": lambda d: (d / "record.txt").write_text(

@@ -9,14 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from mixdac.model import baseband, channel, core, rnm, spice
+from mixdac import floor, post
+from mixdac.model import baseband, core, rnm, spice
 from mixdac.post import RecordError
 
-USAGE = "usage: python3 -m mixdac.model {lo_sweep|agreement}"
+USAGE = "usage: python3 -m mixdac.model {lo_sweep|mix13|mix5}"
 
 SWEEP_WORDS = np.unique(np.round(np.linspace(1638, 8192, 64)).astype(int)).tolist()
-AGREEMENT_WORD = 8192
 SWEEP_CURVE = "lo_sweep.csv"
+# the transistor decks' words, as their word tables set them
+WORDS = {"mix13": 4443, "mix5": 1638}
 
 
 @contextmanager
@@ -59,13 +61,14 @@ def baseband_run(paths):
     return baseband.fit(baseband.read(folder / "response.txt"))
 
 
-def channel_run(paths):
+def transistor_run(paths, bench):
+    """The bench's transistor deck, read by the post's own reader."""
     folder = paths["dir"]
-    deck = spice.write_deck(spice.BENCHES / "agreement.sp", folder, paths["header"], paths["netlist"],
-                            replace={"$STOP": f"{channel.RUN:.6g}"})
-    with timed(folder, "agreement"):
+    deck = spice.write_deck(spice.BENCHES / f"{bench}.sp", folder, paths["header"], paths["netlist"])
+    with timed(folder, bench):
         spice.run(deck, folder)
-    return channel.gain_db(channel.read(folder / "record.txt"))
+    post.check_log((folder / f"{bench}.log").read_text(errors="replace"))
+    return post.figures(bench, post.read_record(folder / "record.txt"))
 
 
 def parameters(core_fit, baseband_fit):
@@ -121,14 +124,21 @@ def worst_rejection(figures):
                key=lambda pair: pair[0])
 
 
-def write_curve(path, figures):
+def plan_floors(plan):
+    """{word: {harmonic: dB}} of an ideal staircase through the plan."""
+    tones = [(harmonic, offset) for harmonic, offset, _ in plan.tones]
+    return {word: floor.rejection(word, tones, plan.settle, plan.settle + plan.record) for word in plan.words}
+
+
+def write_curve(path, figures, floors):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["ftw", "f_lo_mhz", "hr3_db", "hr5_db", "gain_db"])
+        writer.writerow(["ftw", "f_lo_mhz", "hr3_db", "hr5_db", "gain_db", "hr3_floor_db", "hr5_floor_db"])
         for word in sorted(figures):
             entry = figures[word]
             writer.writerow([word, f"{rnm.lo_frequency(word) / 1e6:.6f}", f"{entry['hr3_db']:.3f}",
-                             f"{entry['hr5_db']:.3f}", f"{entry['gain_db']:.3f}"])
+                             f"{entry['hr5_db']:.3f}", f"{entry['gain_db']:.3f}",
+                             f"{floors[word][3]:.3f}", f"{floors[word][5]:.3f}"])
 
 
 def lo_sweep():
@@ -136,37 +146,75 @@ def lo_sweep():
     (paths["dir"] / "model_cpu.txt").write_text("")
     core_fit = core_run(paths)
     baseband_fit = baseband_run(paths)
+    plan = rnm.Plan(SWEEP_WORDS)
     # verilator, whose build time the 64 words repay
-    figures = model_run(paths["dir"], parameters(core_fit, baseband_fit), rnm.Plan(SWEEP_WORDS), "verilator")
-    write_curve(paths["dir"] / SWEEP_CURVE, figures)
+    figures = model_run(paths["dir"], parameters(core_fit, baseband_fit), plan, "verilator")
+    floors = plan_floors(plan)
+    write_curve(paths["dir"] / SWEEP_CURVE, figures, floors)
     worst, word = worst_rejection(figures)
-    top = figures[max(figures)]
+    harmonic = 3 if figures[word]["hr3_db"] <= figures[word]["hr5_db"] else 5
+    top = max(figures)
     return {
         "hr_worst_db": worst,
+        "hr_worst_floor_db": floors[word][harmonic],
         "hr_worst_lo_mhz": rnm.lo_frequency(word) / 1e6,
-        "hr3_25m_db": top["hr3_db"],
-        "hr5_25m_db": top["hr5_db"],
-        "gain_25m_db": top["gain_db"],
+        "floor_lowest_db": min(min(entry.values()) for entry in floors.values()),
+        "hr3_25m_db": figures[top]["hr3_db"],
+        "hr3_25m_floor_db": floors[top][3],
+        "hr5_25m_db": figures[top]["hr5_db"],
+        "hr5_25m_floor_db": floors[top][5],
+        "gain_25m_db": figures[top]["gain_db"],
     } | block_figures(core_fit, baseband_fit)
 
 
-def agreement():
+def model_plan(bench):
+    """The transistor bench's plan for the model, recorded past the window's end so one reader serves both."""
+    window = post.BENCHES[bench]
+    tones = [(post.HARMONICS.get(name, 1), offset, window.amplitude) for name, offset in window.tones.items()]
+    return rnm.Plan([WORDS[bench]], tones=tones, settle=window.start, record=2 * (window.stop - window.start))
+
+
+def model_levels(record, bench):
+    window = post.BENCHES[bench]
+    time, output = record[WORDS[bench]]
+    return post.tone_levels(time, output, window.start, window.stop, window.tones)
+
+
+def compared(bench):
+    """Transistor figures of a mixing bench, and the model's on the same plan, window and reader."""
     paths = signoff_paths()
     (paths["dir"] / "model_cpu.txt").write_text("")
     core_fit = core_run(paths)
     baseband_fit = baseband_run(paths)
-    transistors = channel_run(paths)
-    plan = rnm.Plan([AGREEMENT_WORD], tones=[(1, channel.TONE, channel.LEVEL)])
+    transistors = transistor_run(paths, bench)
     # icarus, which builds in a second for a single word
-    model = model_run(paths["dir"], parameters(core_fit, baseband_fit), plan, "icarus")[AGREEMENT_WORD]["gain_db"]
-    return {
-        "gain_error_db": model - transistors,
-        "model_gain_db": model,
-        "transistor_gain_db": transistors,
-    } | block_figures(core_fit, baseband_fit)
+    with timed(paths["dir"], "model_build_icarus"):
+        command = rnm.build(paths["dir"], "icarus")
+    with timed(paths["dir"], "model_run"):
+        record = rnm.simulate(command, parameters(core_fit, baseband_fit), model_plan(bench), paths["dir"])
+    levels = model_levels(record, bench)
+    model = {"gain_db": 20 * math.log10(levels["wanted"] / post.BENCHES[bench].amplitude)}
+    for name, figure in (("third", "hr3_db"), ("fifth", "hr5_db")):
+        if name in levels:
+            model[figure] = 20 * math.log10(levels["wanted"] / levels[name])
+    return transistors, model, block_figures(core_fit, baseband_fit)
 
 
-COMMANDS = {"lo_sweep": lo_sweep, "agreement": agreement}
+def mix13():
+    transistors, model, blocks = compared("mix13")
+    return transistors | {"model_gain_db": model["gain_db"],
+                          "gain_error_db": model["gain_db"] - transistors["gain_db"]} | blocks
+
+
+def mix5():
+    transistors, model, blocks = compared("mix5")
+    errors = {f"model_{name}": value for name, value in model.items()}
+    for name in ("gain_db", "hr3_db", "hr5_db"):
+        errors[name.replace("_db", "_error_db")] = model[name] - transistors[name]
+    return transistors | errors | blocks
+
+
+COMMANDS = {"lo_sweep": lo_sweep, "mix13": mix13, "mix5": mix5}
 
 
 def main(argv=None):

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from mixdac import post, sequence
 from mixdac.post import RecordError, amplitude
-from mixdac import sequence
 
 SOURCES = [Path(__file__).resolve().parents[2] / "model" / name for name in ("channel_model.sv", "model_bench.sv")]
 CLOCK = 200e6
@@ -70,9 +70,10 @@ class Parameters:
 @dataclass
 class Plan:
     words: list
-    tones: list = field(default_factory=lambda: [(1, 937.5e3, 10e-3), (3, 625e3, 10e-3), (5, 312.5e3, 10e-3)])
-    settle: float = 0.5e-6
-    record: float = 3.2e-6
+    tones: list = field(default_factory=lambda: [(post.HARMONICS[name], offset, 10e-3)
+                                                 for name, offset in post.THREE_TONES.items()])
+    settle: float = post.SETTLE
+    record: float = post.RECORD
     sample: float = 1e-9
 
     def write(self, path):

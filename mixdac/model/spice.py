@@ -15,6 +15,7 @@ TIME_LIMIT = 1800
 _INCLUDE = re.compile(r"""^\.include\s+["']?([^"'\s]+)["']?\s*$""", re.IGNORECASE)
 _SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 _DEVICE = re.compile(r"sky130_fd_pr__\w+", re.IGNORECASE)
+_OWN_CORNER = re.compile(r"^\s*(\.lib\s|\.param\s+vdd\s*=)", re.IGNORECASE)
 _SIM_ARGS = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', re.IGNORECASE)
 
 # lines that make a run worthless, beside the operating point's fallback
@@ -112,6 +113,11 @@ def write_deck(template, directory, header, netlist, root=ROOT, circuits=CIRCUIT
         raise SpiceError(f"deck template {template} is missing")
 
     text = "\n".join(_expand(template, Path(root), False, []))
+    if "$SIGNOFF_HEADER" not in text:
+        # a plain deck, as signoff runs it: the header brings the models and vdd
+        title, *rest = text.splitlines()
+        rest = [line for line in rest if not _OWN_CORNER.match(line)]
+        text = "\n".join([title, '.include "$SIGNOFF_HEADER"', '.include "$SIGNOFF_NETLIST"'] + rest)
     text = text.replace("$SIGNOFF_HEADER", str(Path(header).resolve()))
     text = text.replace("$SIGNOFF_NETLIST", str(Path(netlist).resolve()))
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(Path(root).resolve()), text)

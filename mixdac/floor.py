@@ -1,0 +1,124 @@
+"""Floor of a rejection figure, and the sequence's close-in spurs.
+
+The floor is what an ideal staircase reads through a bench's own tone plan: the
+sequencer's codes with equal unit weights and no delays, multiplied by the three
+tones and read on the same bins of the same window. It holds the sequence's
+quantization, its sampled images and its close-in spurs, which leak into the
+bins of a short rectangular window.
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from mixdac import sequence
+
+CLOCK = 200e6
+OVERSAMPLING = 40
+BAND = 1e6
+
+
+def lo_frequency(word):
+    return sequence.check_word(word) * CLOCK / 2 ** sequence.PHASE_BITS
+
+
+def check_plan(tones, start, stop):
+    """Tones as (harmonic, offset in Hz); every offset on its own bin of the window."""
+    if not stop > start >= 0:
+        raise ValueError(f"the window {start:g} s to {stop:g} s is empty")
+    if len(tones) < 2:
+        raise ValueError("a plan needs the wanted tone and at least one harmonic tone")
+    bins = []
+    for harmonic, offset in tones:
+        if harmonic < 1 or int(harmonic) != harmonic:
+            raise ValueError(f"harmonic {harmonic!r} is not a positive whole number")
+        cycles = abs(offset) * (stop - start)
+        if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+            raise ValueError(f"the tone at {harmonic} LO {offset:+g} Hz is not on a bin of the window")
+        bins.append(round(cycles))
+    if len(set(bins)) != len(bins):
+        raise ValueError("two tones share a baseband bin")
+
+
+def staircase(word, start, stop, oversampling=OVERSAMPLING):
+    """Times and signed codes over 13 of an ideal staircase, first code at t = 0."""
+    step = 1 / CLOCK / oversampling
+    first = int(math.ceil(start / step - 1e-6))
+    count = int(round((stop - start) / step))
+    samples = first + np.arange(count)
+    codes, signs = sequence.play(word, int(samples[-1] // oversampling) + 1)
+    levels = np.where(signs == 1, -1.0, 1.0) * codes / sequence.LINES
+    return samples * step, levels[samples // oversampling]
+
+
+def rejection(word, tones, start, stop):
+    """{harmonic: rejection in dB} of the ideal staircase through a plan; the wanted tone is first."""
+    check_plan(tones, start, stop)
+    time, lo = staircase(word, start, stop)
+    frequency = lo_frequency(word)
+    rf = sum(np.cos(2 * math.pi * (harmonic * frequency + offset) * time) for harmonic, offset in tones)
+    output = lo * rf
+    levels = [abs(np.mean(output * np.exp(-2j * math.pi * abs(offset) * time))) for _, offset in tones]
+    wanted = levels[0]
+    if not wanted > 0:
+        raise ValueError(f"word {word} converts no wanted tone")
+    return {harmonic: (20 * math.log10(wanted / level) if level > 0 else math.inf)
+            for (harmonic, _), level in zip(tones[1:], levels[1:])}
+
+
+def spectrum(word, low, high):
+    """Frequencies and line amplitudes of the staircase from low to high, over one whole period of the accumulator."""
+    count = 2 ** sequence.PHASE_BITS
+    codes, signs = sequence.play(word, count)
+    levels = np.where(signs == 1, -1.0, 1.0) * codes / sequence.LINES
+    lines = np.abs(np.fft.fft(levels)) * 2 / count
+    resolution = CLOCK / count
+    indices = np.arange(max(0, int(math.floor(low / resolution))), int(math.ceil(high / resolution)) + 1)
+    frequencies = indices * resolution
+    # images of the sampled sequence, under the zero-order hold
+    return frequencies, lines[indices % count] * np.abs(np.sinc(frequencies / CLOCK))
+
+
+def spurs(word, harmonics=(1, 3, 5), band=BAND):
+    """{harmonic: (dBc, offset in Hz)} of the largest line within band of each harmonic, the harmonic left out.
+
+    A harmonic with no line near it gets -inf.
+    """
+    frequency = lo_frequency(word)
+    if not frequency > 0:
+        raise ValueError(f"word {word} has no fundamental")
+    _, fundamental = spectrum(word, frequency, frequency)
+    result = {}
+    for harmonic in harmonics:
+        centre = harmonic * frequency
+        frequencies, lines = spectrum(word, centre - band, centre + band)
+        distance = np.abs(frequencies - centre)
+        near = (distance <= band) & (distance > CLOCK / 2 ** sequence.PHASE_BITS / 2)
+        index = np.flatnonzero(near)[np.argmax(lines[near])]
+        # lines below the fft's rounding are no lines
+        level = lines[index] / fundamental[0]
+        result[harmonic] = (20 * math.log10(level), frequencies[index] - centre) if level > 1e-9 else (-math.inf, 0.0)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mixdac.floor",
+                                     description="Print the largest close-in spur of the sequence near LO, 3 LO and 5 LO.")
+    parser.add_argument("words", type=int, nargs="+", help="tuning words")
+    args = parser.parse_args(argv)
+    print("| Tuning word | f_LO (MHz) | near LO (dBc, kHz) | near 3 LO (dBc, kHz) | near 5 LO (dBc, kHz) |")
+    print("|---|---|---|---|---|")
+    try:
+        for word in args.words:
+            cells = [f"{level:.1f} at {offset / 1e3:+.1f}" if math.isfinite(level) else "none"
+                     for level, offset in spurs(word).values()]
+            print(f"| {word} | {lo_frequency(word) / 1e6:.3f} | " + " | ".join(cells) + " |")
+    except ValueError as error:
+        parser.exit(1, f"mixdac.floor: error: {error}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from mixdac import floor, post
+
+PLAN = [(1, post.THREE_TONES["wanted"]), (3, post.THREE_TONES["third"]), (5, post.THREE_TONES["fifth"])]
+START, STOP = post.SETTLE, post.SETTLE + post.RECORD
+PATTERN = np.array([5, 12, 12, 5, -5, -12, -12, -5]) / 13
+
+
+def held_harmonic(harmonic):
+    """Fourier coefficient of the 25 MHz pattern under a zero-order hold."""
+    samples = np.arange(8)
+    line = np.sum(PATTERN * np.exp(-2j * math.pi * harmonic * samples / 8)) / 8
+    return abs(line * np.sinc(harmonic / 8))
+
+
+def test_ideal_25mhz_floor_is_the_quantization():
+    result = floor.rejection(8192, PLAN, START, STOP)
+    for harmonic in (3, 5):
+        expected = 20 * math.log10(held_harmonic(1) / held_harmonic(harmonic))
+        assert result[harmonic] == pytest.approx(expected, abs=0.01)
+    assert result[3] == pytest.approx(55.47, abs=0.05)
+
+
+def test_harmonic_tones_read_their_own_bins():
+    # swapping the offsets of the two harmonic tones swaps nothing at 25 MHz
+    swapped = [PLAN[0], (3, PLAN[2][1]), (5, PLAN[1][1])]
+    assert floor.rejection(8192, swapped, START, STOP) == pytest.approx(floor.rejection(8192, PLAN, START, STOP), abs=0.01)
+
+
+def test_spurs_lower_the_floor_at_5mhz():
+    result = floor.rejection(1638, PLAN, START, STOP)
+    assert 45 < result[3] < 55 and 45 < result[5] < 55
+
+
+def test_old_evenly_spaced_plan_reads_lower_at_5mhz():
+    old = [(1, 937.5e3), (3, 625e3), (5, 312.5e3)]
+    assert min(floor.rejection(1638, old, 0.5e-6, 3.7e-6).values()) < 43
+
+
+@pytest.mark.parametrize("tones, message", [
+    ([(1, 390625.0), (3, 400e3)], "not on a bin"),
+    ([(1, 390625.0), (3, 390625.0)], "share a baseband bin"),
+    ([(1, 390625.0)], "at least one"),
+    ([(0, 390625.0), (3, 976562.5)], "positive whole"),
+])
+def test_bad_plans_fail(tones, message):
+    with pytest.raises(ValueError, match=message):
+        floor.rejection(8192, tones, START, STOP)
+
+
+def test_bad_word_and_window_fail():
+    with pytest.raises(ValueError):
+        floor.rejection(70000, PLAN, START, STOP)
+    with pytest.raises(ValueError, match="empty"):
+        floor.rejection(8192, PLAN, STOP, START)
+
+
+def test_fundamental_line_known_answer():
+    frequencies, lines = floor.spectrum(8192, 20e6, 130e6)
+    for harmonic in (1, 3, 5):
+        index = np.argmin(np.abs(frequencies - harmonic * 25e6))
+        assert lines[index] == pytest.approx(2 * held_harmonic(harmonic), rel=1e-6)
+
+
+def test_periodic_word_has_no_close_in_spur():
+    assert all(level == -math.inf for level, _ in floor.spurs(8192).values())
+
+
+def test_spur_at_5mhz():
+    level, offset = floor.spurs(1638)[1]
+    assert level == pytest.approx(-41.5, abs=0.1)
+    assert abs(offset) == pytest.approx(200e6 / 2048, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_largest_spur_in_both_orders(monkeypatch, first, second):
+    def lines(word, low, high):
+        if low == high:
+            return np.array([low]), np.array([1.0])
+        frequencies = np.linspace(low, high, 2001)
+        amplitudes = np.zeros(len(frequencies))
+        amplitudes[np.argmin(np.abs(frequencies - (low + high) / 2 - 100e3))] = first
+        amplitudes[np.argmin(np.abs(frequencies - (low + high) / 2 + 300e3))] = second
+        return frequencies, amplitudes
+    monkeypatch.setattr(floor, "spectrum", lines)
+    level, offset = floor.spurs(8192, harmonics=(3,))[3]
+    assert level == pytest.approx(20 * math.log10(max(first, second)), abs=1e-6)
+    assert offset == pytest.approx(100e3 if first > second else -300e3, abs=1e3)
+
+
+def test_command_prints_a_row_a_word_and_fails_on_a_bad_word():
+    command = [sys.executable, "-m", "mixdac.floor"]
+    good = subprocess.run(command + ["1638", "8192"], capture_output=True, text=True)
+    assert good.returncode == 0
+    rows = [line for line in good.stdout.splitlines() if line.startswith("| 1638") or line.startswith("| 8192")]
+    assert len(rows) == 2 and "-41.5" in rows[0] and "none" in rows[1]
+    bad = subprocess.run(command + ["70000"], capture_output=True, text=True)
+    assert bad.returncode != 0 and "error" in bad.stderr
