@@ -77,7 +77,7 @@ mix5: tables rtl layout extracted
 	signoff sim signoff/channel.toml mix5 --corner ff_cold | tee runs/mix5_ff_cold.txt
 
 # block benches at the crossed corners, and one mixing run at the crossing
-# with the least gain; run by hand, outside CI, failures included
+# with the least gain; run outside CI and recorded, failures included
 CROSSED := sf fs ff_hot_low ss_cold_rc_low ff_cold_rc_high
 crossed: tables rtl layout extracted
 	mkdir -p runs

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the
-requirements and the plan in hand. Each finding below is a failing case
-worked by hand from kit model parameters and Liberty tables. The fix is in the
+The plan was reviewed against the requirements alone, by readers who had not
+written it. Each finding below is a failing case worked from kit model
+parameters and Liberty tables, without simulation. The fix is in the
 plan or the design, and the last column names the test, bench or pending key
 that covers it. Pending keys are listed in ``signoff/pending``.
 
@@ -195,14 +195,14 @@ A second reading of the plan, again without simulation, added two cases.
        edge as well, where it must still hold the previous code (row
        sequencer_failures); the flow's SDC bounds the outputs with the
        retiming flip-flop's sampling window, 0 to 220 ps after the clock pin
-       edge at tt and ss_cold (measured by hand with the driver bench), the
+       edge at tt and ss_cold (driver bench, runs at those corners), the
        code buffers' delay and 0.1 ns of clock offset (rows sequencer_setup
        and sequencer_hold).
 
 The gate-bias bypass (a switch across R_bias, closed while reset is asserted,
 with R_bias back at 100 kOhm and a reset input on the channel) was reviewed on
-its own. The reviewer ran small ngspice decks of the self-bias with the switch
-at every corner; the whole start-up bench was not run in that review.
+its own, with small ngspice decks of the self-bias and the switch at every
+corner; the whole start-up bench was not run in that review.
 
 .. list-table::
    :header-rows: 1

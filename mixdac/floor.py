@@ -108,6 +108,9 @@ def main(argv=None):
                                      description="Print the largest close-in spur of the sequence near LO, 3 LO and 5 LO.")
     parser.add_argument("words", type=int, nargs="+", help="tuning words")
     args = parser.parse_args(argv)
+    print("Largest line of the sequence within 1 MHz of LO, 3 LO and 5 LO, over one whole period of the")
+    print("accumulator with the zero-order hold, written by python3 -m mixdac.floor.")
+    print()
     print("| Tuning word | f_LO (MHz) | near LO (dBc, kHz) | near 3 LO (dBc, kHz) | near 5 LO (dBc, kHz) |")
     print("|---|---|---|---|---|")
     try:

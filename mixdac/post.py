@@ -149,21 +149,28 @@ def amplitude(grid, values, frequency):
 def tone_levels(time, values, start, stop, tones):
     """{name: amplitude} of tones on bins of the window [start, stop).
 
-    A record that holds exactly the uniform samples of the window (the model's)
-    is read as it is; any other is first resampled onto the common grid.
+    A record on a uniform grid that fills the window (the model's, whose samples
+    stand for their step and may sit up to half a step off its start) is read
+    as it is; any other is first resampled onto the common grid.
     """
     length = stop - start
     for name, frequency in tones.items():
         cycles = frequency * length
         if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
             raise ValueError(f"tone {name} is not on a bin of the window")
-    time = np.asarray(time, dtype=float)
-    step = length / len(time) if len(time) else 0.0
-    uniform = (len(time) > 1 and abs(time[0] - start) < 1e-3 * step
-               and np.allclose(np.diff(time), step, rtol=1e-6, atol=1e-15))
-    if not uniform:
-        time, resampled = resample({"time": time, "values": np.asarray(values)}, start, stop)
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    window = None
+    if len(time) > 2 and np.allclose(np.diff(time), time[1] - time[0], rtol=1e-6, atol=0):
+        step = time[1] - time[0]
+        inside = np.flatnonzero((time >= start - 0.5 * step) & (time < stop - 0.5 * step))
+        count = int(round(length / step))
+        if len(inside) == count and abs(count * step - length) < 1e-3 * step:
+            window = inside
+    if window is None:
+        time, resampled = resample({"time": time, "values": values}, start, stop)
         values = resampled["values"]
+    else:
+        time, values = time[window], values[window]
     return {name: amplitude(time, values, frequency) for name, frequency in tones.items()}
 
 

@@ -315,7 +315,8 @@ def test_model_and_transistor_records_read_alike(bench):
         return sum(level * np.sin(2 * math.pi * window.tones[name] * time + 0.4)
                    for name, level in levels.items()) + 2e-3 * np.sin(2 * math.pi * 25e6 * time)
 
-    model_time = plan.settle + np.arange(int(round(plan.record / plan.sample))) * plan.sample
+    # the model stamps each sample at its first step, 25 ps past the sample's start
+    model_time = plan.settle + 25e-12 + np.arange(int(round(plan.record / plan.sample))) * plan.sample
     model = command.model_levels({command.WORDS[bench]: (model_time, signal(model_time))}, bench)
     transistor_time = uneven(0.0, window.stop + 0.05e-6)
     transistors = post.tone_levels(transistor_time, signal(transistor_time), window.start, window.stop,
