@@ -101,7 +101,9 @@ retune: tables rtl layout extracted
 
 # mix25 with one line changed: a tighter solver option after the supply line,
 # or one harmonic tone inverted through its sin phase
-TIGHTER := reltol_5e-4 reltol_2.5e-4 reltol_1.25e-4 xtrtol_3.5
+RELTOL := reltol_5e-4 reltol_2.5e-4 reltol_1.25e-4
+XTRTOL := xtrtol_3.5
+TIGHTER := $(RELTOL) $(XTRTOL)
 VARIANTS := $(TIGHTER:%=build/variants/mix25_%.sp) build/variants/mix25_invert3.sp build/variants/mix25_invert5.sp
 
 RELATIVE := s|^\.include \([a-z_]*\.spice\)|.include ../../benches/\1|
@@ -110,7 +112,16 @@ build/variants/mix25_invert%.sp: benches/mix25.sp
 	@mkdir -p build/variants
 	sed -e '$(RELATIVE)' -e 's|^\(vtone$* .*sin([^)]*\))|\1 0 0 180)|' $< > $@
 
-build/variants/mix25_%.sp: benches/mix25.sp
+# xtrtol is read from the fixture's own option line, so that variant takes a
+# copy of the fixture; a later option line in the deck does not override it
+$(XTRTOL:%=build/variants/fixture_%.spice): build/variants/fixture_%.spice: benches/fixture.spice
+	@mkdir -p build/variants
+	sed -e 's|\.\./circuits/|../../circuits/|' -e 's|xtrtol=7 |$(subst _,=,$*) |' $< > $@
+
+$(XTRTOL:%=build/variants/mix25_%.sp): build/variants/mix25_%.sp: benches/mix25.sp build/variants/fixture_%.spice
+	sed -e '$(RELATIVE)' -e 's|\.\./\.\./benches/fixture\.spice|fixture_$*.spice|' $< > $@
+
+$(RELTOL:%=build/variants/mix25_%.sp): build/variants/mix25_%.sp: benches/mix25.sp
 	@mkdir -p build/variants
 	sed -e '$(RELATIVE)' -e 's|^\(\.param vdd=.*\)|\1\n.option $(subst _,=,$*)|' $< > $@
 

@@ -113,7 +113,9 @@ that covers it. Pending keys are listed in ``signoff/pending``.
      - Offsets of 250, 500 and 750 kHz put HD2 and HD3 of the wanted tone on
        the rejection bins.
      - minor
-     - LO + 750 kHz, 3 LO + 500 kHz, 5 LO + 250 kHz.
+     - LO + 750 kHz, 3 LO + 500 kHz, 5 LO + 250 kHz at first; the plan of
+       R4-1 (bins 2, 5 and 3 of 5.12 us) keeps HD2 and HD3 of the wanted tone
+       off the rejection bins too.
      - ``tests/test_post.py`` (wanted tone alone with 1 % HD2 and HD3 reads
        above 80 dB).
    * - DR13
@@ -241,7 +243,7 @@ corner; the whole start-up bench was not run in that review.
        ends 30 mV off vcm must fail); startup at every corner.
 
 A review of the channel as first built, with runs on the schematic core,
-found four more cases.
+found four more cases, B1 to B4.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +254,7 @@ found four more cases.
      - Severity
      - Fix
      - Covered by
-   * - R4-1
+   * - B1
      - The sign-off run held about 92 simulated microseconds, about 265
        core-minutes, or 130 minutes on a 2-core machine against CI's 120.
      - serious
@@ -262,7 +264,7 @@ found four more cases.
      - the CPU minutes that ``.ci/run`` prints for each configuration; 190.8
        in the clean-clone run of fcc9581, so the row stays pending
        (``ci-time``).
-   * - R4-2
+   * - B2
      - HR3 at 25 MHz at ss_hot was 36.2 dB, and 35.1 to 37.0 dB over 8
        mismatch seeds there, against 34 dB; extraction would take more.
      - serious
@@ -274,7 +276,7 @@ found four more cases.
        core row at tt, ss_hot and ff_cold; mix25 at ss_hot with 8 mismatch
        samples, run once (``runs/mix25_ss_hot_mismatch.txt``): HR3 38.9 to
        39.9 dB and HR5 39.5 to 41.5 dB.
-   * - R4-3
+   * - B3
      - x - vcm showed spikes of -80 and +50 mV at the sign edges at ss_hot,
        where the units' output conductance turns them into current.
      - minor
@@ -283,7 +285,7 @@ found four more cases.
        includes the commutator's charge and gap, reads 41.4 dB at ss_hot.
      - mix25 prints the peak of x - vcm within its window (``x_peak_mv``,
        34.5 to 67.5 mV over the locked corners in fcc9581); the core row.
-   * - R4-4
+   * - B4
      - R_bias of 10 kOhm against 50 ohm and C_ac (394 ohm at 6.78 MHz) adds
        noise at the 6.78 MHz channel, which the noise bench never read.
      - minor

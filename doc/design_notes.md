@@ -35,8 +35,9 @@ decoupling on vdd.
 ## Start-up too long to simulate
 
 R_bias of 100 kOhm against C_ac of 60 pF gave a 6 us time constant and about
-30 us to settle within 10 mV, which is 7 times the mixing record. R_bias is
-10 kOhm. Its noise reaches the gate through the source impedance, about 0.1 dB
+30 us to settle within 10 mV, which is 7 times the mixing record. R_bias went
+to 10 kOhm, and is 12 kOhm since the gate-bias bypass (see "R_bias of 100 kOhm
+left the gate charge step unsettled"). Its noise reaches the gate through the source impedance, about 0.1 dB
 of noise figure at 25 MHz and 2 dB at 5 MHz, and its baseband noise never
 reaches the output because the LO has no DC term.
 
@@ -160,8 +161,8 @@ The plan counted unit mismatch at 0.002 of HR3 for the worst of 8 samples.
 the rms over 4000 samples is 0.00195, so the plan's figure is the rms rather
 than a worst case. The budget's linear sum is then 33.9 dB against the 34 dB
 bar, while its root sum of squares is 40.3 dB. The seeds were not changed
-after the result was seen. The transistor mismatch run at tt (8 samples) reads
-41.7 dB at worst. The units' own g_u spread was not measured.
+after the result was seen. The transistor mismatch run at tt (8 samples, in the
+clean-clone CI run of 021a8a8 on the schematic core) read 41.7 dB at worst. The units' own g_u spread was not measured.
 
 ## Rejection at ss_hot set by the commutator's on-resistance
 
@@ -328,8 +329,8 @@ ripple across the commutated C_bb, which is five times larger there than at
 | Attempt | HR3, HR5 at 5 MHz | Cost |
 |---|---|---|
 | commutator switches doubled (kept, for 25 MHz) | 30.5, 36.6 dB (CI run of fcc9581) | none at 5 MHz, where on-resistance is not the limit |
-| C_bb of 200 pF a side | 33.2, 38.1 dB | OTA phase margin 58.8 deg at ff_cold (72.1 with 100 pF), noise figure estimate 10.6 dB at tt, twice the C_bb area |
-| C_bb of 150 pF a side | 32.0, 37.5 dB | phase margin 64.1 deg at ff_cold, noise figure estimate 10.15 dB at tt |
+| C_bb of 200 pF a side (mix5 run outside CI on fcc9581, output not kept) | 33.2, 38.1 dB | OTA phase margin 58.8 deg at ff_cold (72.1 with 100 pF), noise figure estimate 10.6 dB at tt, twice the C_bb area |
+| C_bb of 150 pF a side (the same, output not kept) | 32.0, 37.5 dB | phase margin 64.1 deg at ff_cold, noise figure estimate 10.15 dB at tt |
 
 A larger C_bb raises the OTA's noise gain at the baseband and lowers its phase
 margin, and 150 pF already takes the noise figure past the specification's
