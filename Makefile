@@ -1,5 +1,6 @@
 PYTHON ?= python3
 TABLES := build/tables
+CORES ?= 4
 
 .PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune accuracy spurs sequencer flow lo-sweep plots clean
 
@@ -9,12 +10,12 @@ tables: $(TABLES)/mix25.table $(TABLES)/mix25_stagger.table
 
 $(TABLES)/mix25.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
-	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 1140 --first-edge 0 --out $@
+	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 1720 --first-edge 0 --out $@
 
 # code lines spread over 1 ns, sign last, rising changes a further 150 ps late
 $(TABLES)/mix25_stagger.table: mixdac/sequence.py
 	@mkdir -p $(TABLES)
-	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 1140 --first-edge 0 --stagger-ps 1000 --skew-ps 150 --out $@
+	$(PYTHON) -m mixdac.sequence --ftw 8192 --cycles 1720 --first-edge 0 --stagger-ps 1000 --skew-ps 150 --out $@
 
 # the sequencer as the channel benches run it through d_cosim
 rtl: build/rtl/sequencer.vvp
@@ -130,7 +131,7 @@ $(RELTOL:%=build/variants/mix25_%.sp): build/variants/mix25_%.sp: benches/mix25.
 ACCURACY := mix25 $(subst .,p,$(TIGHTER:%=mix25_%)) mix25_invert3 mix25_invert5
 accuracy: tables rtl layout extracted $(VARIANTS)
 	mkdir -p runs
-	signoff sim benches/accuracy.toml $(ACCURACY) --corner tt,ss_hot -j 4 --out build/signoff/accuracy
+	signoff sim benches/accuracy.toml $(ACCURACY) --corner tt,ss_hot -j $(CORES) --out build/signoff/accuracy
 	$(PYTHON) -m mixdac.accuracy build/signoff/accuracy | tee runs/accuracy.txt
 
 # the sequence's largest close-in spurs over the lo_sweep words, for the datasheet

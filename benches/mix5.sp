@@ -5,16 +5,16 @@ mix5: three-tone conversion at a 5 mhz lo
 .param vdd=1.8
 
 * lo of tuning word 1638, three tones of 10 mv open circuit through 50 ohm
-vtone1 rf_a 0 sin(0 10m 5389404.296875)
-vtone3 rf_b rf_a sin(0 10m 15972900.390625)
-vtone5 rf_source rf_b sin(0 10m 25579833.984375)
+vtone1 rf_a 0 sin(0 10m 5748779.296875)
+vtone3 rf_b rf_a sin(0 10m 14121337.890625)
+vtone5 rf_source rf_b sin(0 10m 24493896.484375)
 rrf rf_source rf 50
 
 .model word d_source(input_file="$ROOT/benches/word_1638.table")
 
 .save v(bbp) v(bbn) v(xdut.xcore.x) v(xdut.vcm) v(vdd) i(vsup)
 .control
-tran 0.2n 5.62u 0 0.2n
+tran 0.2n 8.5u 0 0.2n
 let bbp = v(bbp)
 let bbn = v(bbn)
 let x = v(xdut.xcore.x)

@@ -42,23 +42,29 @@ def check_plan(tones, start, stop):
         raise ValueError("two tones share a baseband bin")
 
 
-def staircase(word, start, stop, oversampling=OVERSAMPLING):
-    """Times and signed codes over 13 of an ideal staircase, first code at t = 0."""
+def staircase(word, start, stop, first_code=0.0, oversampling=OVERSAMPLING):
+    """Times and signed codes over 13 of an ideal staircase whose first code starts at first_code."""
+    if not 0 <= first_code:
+        raise ValueError(f"the first code at {first_code:g} s must not come before the tones start")
     step = 1 / CLOCK / oversampling
-    first = int(math.ceil(start / step - 1e-6))
     count = int(round((stop - start) / step))
-    samples = first + np.arange(count)
-    codes, signs = sequence.play(word, int(samples[-1] // oversampling) + 1)
+    time = start + np.arange(count) * step
+    cycles = np.floor((time - first_code) * CLOCK + 1e-9).astype(int)
+    codes, signs = sequence.play(word, max(int(cycles[-1]) + 1, 1))
     levels = np.where(signs == 1, -1.0, 1.0) * codes / sequence.LINES
-    return samples * step, levels[samples // oversampling]
+    return time, np.where(cycles >= 0, levels[np.clip(cycles, 0, None)], 0.0)
 
 
-def rejection(word, tones, start, stop):
-    """{harmonic: rejection in dB} of the ideal staircase through a plan; the wanted tone is first."""
+def rejection(word, tones, start, stop, first_code=0.0):
+    """{harmonic: rejection in dB} of the ideal staircase through a plan; the wanted tone is first.
+
+    The tones are sines from t = 0, as the benches' SIN sources are, and first_code places the
+    staircase against them.
+    """
     check_plan(tones, start, stop)
-    time, lo = staircase(word, start, stop)
+    time, lo = staircase(word, start, stop, first_code)
     frequency = lo_frequency(word)
-    rf = sum(np.cos(2 * math.pi * (harmonic * frequency + offset) * time) for harmonic, offset in tones)
+    rf = sum(np.sin(2 * math.pi * (harmonic * frequency + offset) * time) for harmonic, offset in tones)
     output = lo * rf
     levels = [abs(np.mean(output * np.exp(-2j * math.pi * abs(offset) * time))) for _, offset in tones]
     wanted = levels[0]

@@ -21,14 +21,20 @@ class Bench:
     word: int = 0
 
 
-# Three tones on bins 2, 5 and 3 of a 5.12 us window. No product of up to three
-# of them lands on a bin of another, through any lo harmonic up to the 15th,
-# except second-order ones, which need an even lo harmonic.
+# Three tones at LO + 750, 3 LO - 875 and 5 LO - 500 kHz, bins 6, 7 and 4 of
+# an 8 us window. No product of two or three of them, through any lo harmonic
+# or sampled image up to the 15th, lands on one of the three bins.
 SETTLE = 0.5e-6
-RECORD = 5.12e-6
+RECORD = 8e-6
 BIN = 1 / RECORD
-THREE_TONES = {"wanted": 2 * BIN, "third": 5 * BIN, "fifth": 3 * BIN}
+THREE_TONES = {"wanted": 6 * BIN, "third": 7 * BIN, "fifth": 4 * BIN}
 HARMONICS = {"wanted": 1, "third": 3, "fifth": 5}
+# the harmonic tones sit below their harmonics
+SIDES = {"wanted": 1, "third": -1, "fifth": -1}
+# the channel's retiming edge that takes the sequencer's first code: reset is
+# released at 10.1 ns, and the pipeline's five edges and its falling-edge
+# launch put code 0 on the edge at 37.5 ns
+FIRST_CODE = 37.5e-9
 
 # tones are baseband offsets, each on its own bin of the coherent window
 BENCHES = {
@@ -186,8 +192,8 @@ def figures(bench_name, record):
             result[figure] = (20 * math.log10(tone["wanted"] / tone[name])
                               if tone[name] > 0 and tone["wanted"] > 0 else math.inf)
     if bench.word:
-        plan = [(HARMONICS[name], frequency) for name, frequency in bench.tones.items()]
-        floors = floor.rejection(bench.word, plan, bench.start, bench.stop)
+        plan = [(HARMONICS[name], SIDES[name] * frequency) for name, frequency in bench.tones.items()]
+        floors = floor.rejection(bench.word, plan, bench.start, bench.stop, FIRST_CODE)
         result["hr3_floor_db"], result["hr5_floor_db"] = floors[3], floors[5]
     result["power_mw"] = 1e3 * float(np.mean(values["supply_v"] * values["supply_i"]))
     result["x_vcm_mv"] = 1e3 * float(np.mean(values["x"] - values["vcm"]))

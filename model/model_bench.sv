@@ -21,7 +21,7 @@ module model_bench #(
   always #(PERIOD_PS / 2) clk = ~clk;
 
   // run plan
-  real settle, span, sample;
+  real settle, span, sample, lead = 0.0;
   int tones, words;
   int tone_harmonic[0:MAX_TONES-1];
   real tone_offset[0:MAX_TONES-1], tone_amplitude[0:MAX_TONES-1];
@@ -68,6 +68,7 @@ module model_bench #(
       if (name == "settle") count = $fscanf(file, "%g", settle);
       else if (name == "record") count = $fscanf(file, "%g", span);
       else if (name == "sample") count = $fscanf(file, "%g", sample);
+      else if (name == "lead") count = $fscanf(file, "%g", lead);
       else if (name == "tone") begin
         if (tones == MAX_TONES) $fatal(1, "more than %0d tones in %s", MAX_TONES, path);
         if ($fscanf(file, "%d %g %g", tone_harmonic[tones], tone_offset[tones], tone_amplitude[tones]) != 3) count = 0;
@@ -126,7 +127,8 @@ module model_bench #(
     $fdisplay(record_file, "ftw time baseband");
 
     // each word starts from reset just after a rising edge, and its first
-    // code is taken at the edge after
+    // code is taken at the edge after. the tones' time, which the record
+    // stamps, runs lead ahead of the word's start.
     for (int word = 0; word < words; word++) begin
       @(posedge clk);
       #1;
@@ -137,9 +139,9 @@ module model_bench #(
       ftw = word_list[word];
       lo = ftw * CLOCK / 65536.0;
       phase = START_PHASE;
-      start = $realtime * 1e-12 - 1e-12;
+      start = $realtime * 1e-12 - 1e-12 - lead;
       running = 1'b1;
-      #(settle * 1e12 - 1);
+      #((settle - lead) * 1e12 - 1);
       recording = 1'b1;
       #(span * 1e12);
       recording = 1'b0;

@@ -7,7 +7,7 @@ import pytest
 
 from mixdac import floor, post
 
-PLAN = [(1, post.THREE_TONES["wanted"]), (3, post.THREE_TONES["third"]), (5, post.THREE_TONES["fifth"])]
+PLAN = [(post.HARMONICS[name], post.SIDES[name] * offset) for name, offset in post.THREE_TONES.items()]
 START, STOP = post.SETTLE, post.SETTLE + post.RECORD
 PATTERN = np.array([5, 12, 12, 5, -5, -12, -12, -5]) / 13
 
@@ -34,8 +34,31 @@ def test_harmonic_tones_read_their_own_bins():
 
 
 def test_spurs_lower_the_floor_at_5mhz():
-    result = floor.rejection(1638, PLAN, START, STOP)
+    result = floor.rejection(1638, PLAN, START, STOP, post.FIRST_CODE)
     assert 45 < result[3] < 55 and 45 < result[5] < 55
+
+
+def test_staircase_starts_at_its_first_code():
+    time, levels = floor.staircase(8192, 30e-9, 60e-9, first_code=37.5e-9)
+    assert np.all(levels[time < 37.5e-9 - 1e-12] == 0)
+    # codes 5 and 12 of the 25 MHz pattern, one clock period each
+    assert levels[np.argmin(np.abs(time - 40e-9))] == pytest.approx(5 / 13)
+    assert levels[np.argmin(np.abs(time - 45e-9))] == pytest.approx(12 / 13)
+    with pytest.raises(ValueError, match="before the tones"):
+        floor.staircase(8192, 30e-9, 60e-9, first_code=-1e-9)
+
+
+def test_periodic_word_ignores_the_alignment():
+    early = floor.rejection(8192, PLAN, START, STOP, post.FIRST_CODE)
+    late = floor.rejection(8192, PLAN, START, STOP, post.FIRST_CODE + 17.5e-9)
+    assert early == pytest.approx(late, abs=0.01)
+
+
+def test_aperiodic_word_follows_the_alignment():
+    # the spurs' conversions add as vectors, so the floor of word 1638 moves
+    # with where the staircase starts against the tones
+    floors = [min(floor.rejection(1638, PLAN, START, STOP, first).values()) for first in (5e-9, 20e-9, 37.5e-9)]
+    assert max(floors) - min(floors) > 3
 
 
 def test_old_evenly_spaced_plan_reads_lower_at_5mhz():
@@ -44,10 +67,10 @@ def test_old_evenly_spaced_plan_reads_lower_at_5mhz():
 
 
 @pytest.mark.parametrize("tones, message", [
-    ([(1, 390625.0), (3, 400e3)], "not on a bin"),
-    ([(1, 390625.0), (3, 390625.0)], "share a baseband bin"),
-    ([(1, 390625.0)], "at least one"),
-    ([(0, 390625.0), (3, 976562.5)], "positive whole"),
+    ([(1, 375e3), (3, 400e3)], "not on a bin"),
+    ([(1, 375e3), (3, -375e3)], "share a baseband bin"),
+    ([(1, 375e3)], "at least one"),
+    ([(0, 375e3), (3, 875e3)], "positive whole"),
 ])
 def test_bad_plans_fail(tones, message):
     with pytest.raises(ValueError, match=message):

@@ -301,7 +301,7 @@ def test_model_plan_covers_the_window_on_the_same_bins():
         plan = command.model_plan(bench)
         assert plan.words == [command.WORDS[bench]]
         assert plan.settle == window.start and plan.settle + plan.record >= window.stop
-        assert [offset for _, offset, _ in plan.tones] == list(window.tones.values())
+        assert [abs(offset) for _, offset, _ in plan.tones] == list(window.tones.values())
     assert [harmonic for harmonic, _, _ in command.model_plan("mix5").tones] == [1, 3, 5]
 
 
@@ -471,14 +471,13 @@ def test_unit_edges_move_the_gain_their_own_way(model, edge):
 
 def test_slice_conductance_costs_most_at_the_low_end(model):
     # the commutated C_bb is five times the impedance at a 5 MHz LO, so the
-    # third-harmonic error that the slices' conductance adds is several times
-    # larger; the sequence's own spurs at 5 MHz add to it as vectors
+    # third-harmonic error that the slices' conductance adds is several times larger
     plan = rnm.Plan([1638, 8192])
     plain = run_model(model, ideal_parameters(), plan, "plain")
     loaded = run_model(model, ideal_parameters(slice_gds=60e-6, switch_on=40.0), plan, "loaded")
     added = {word: 10 ** (-loaded[word]["hr3_db"] / 20) - 10 ** (-plain[word]["hr3_db"] / 20) for word in plan.words}
     assert added[8192] > 0.003
-    assert added[1638] > 2.5 * added[8192]
+    assert added[1638] > 3 * added[8192]
 
 
 def test_icarus_runs_the_same_model(model, tmp_path):

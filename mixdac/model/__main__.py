@@ -127,7 +127,8 @@ def worst_rejection(figures):
 def plan_floors(plan):
     """{word: {harmonic: dB}} of an ideal staircase through the plan."""
     tones = [(harmonic, offset) for harmonic, offset, _ in plan.tones]
-    return {word: floor.rejection(word, tones, plan.settle, plan.settle + plan.record) for word in plan.words}
+    return {word: floor.rejection(word, tones, plan.settle, plan.settle + plan.record, plan.first_code())
+            for word in plan.words}
 
 
 def write_curve(path, figures, floors):
@@ -170,7 +171,8 @@ def lo_sweep():
 def model_plan(bench):
     """The transistor bench's plan for the model, recorded past the window's end so one reader serves both."""
     window = post.BENCHES[bench]
-    tones = [(post.HARMONICS.get(name, 1), offset, window.amplitude) for name, offset in window.tones.items()]
+    tones = [(post.HARMONICS.get(name, 1), post.SIDES.get(name, 1) * offset, window.amplitude)
+             for name, offset in window.tones.items()]
     return rnm.Plan([WORDS[bench]], tones=tones, settle=window.start, record=2 * (window.stop - window.start))
 
 

@@ -70,11 +70,14 @@ class Parameters:
 @dataclass
 class Plan:
     words: list
-    tones: list = field(default_factory=lambda: [(post.HARMONICS[name], offset, 10e-3)
+    tones: list = field(default_factory=lambda: [(post.HARMONICS[name], post.SIDES[name] * offset, 10e-3)
                                                  for name, offset in post.THREE_TONES.items()])
     settle: float = post.SETTLE
     record: float = post.RECORD
     sample: float = 1e-9
+    # the word starts a clock period before its first code, which then sits
+    # where the channel benches' sequencer puts it
+    lead: float = post.FIRST_CODE - 1 / CLOCK
 
     def write(self, path):
         if not self.words:
@@ -82,13 +85,21 @@ class Plan:
         for word in self.words:
             sequence.check_word(word)
         for harmonic, offset, level in self.tones:
-            cycles = offset * self.record
+            cycles = abs(offset) * self.record
             if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
                 raise RecordError(f"the tone at {harmonic} LO + {offset:g} Hz is not on a bin of the record")
-        lines = [f"settle {self.settle:.9e}", f"record {self.record:.9e}", f"sample {self.sample:.9e}"]
+        if not 0 <= self.lead < self.settle:
+            raise RecordError("the word must start after the tones and before the record")
+        lines = [f"settle {self.settle:.9e}", f"record {self.record:.9e}", f"sample {self.sample:.9e}",
+                 f"lead {self.lead:.9e}"]
         lines += [f"tone {harmonic} {offset:.9e} {level:.9e}" for harmonic, offset, level in self.tones]
         lines += [f"word {word}" for word in self.words]
         Path(path).write_text("\n".join(lines) + "\n")
+
+
+    def first_code(self):
+        """Time of the first code in the tones' time, as the floor takes it."""
+        return self.lead + 1 / CLOCK
 
 
 def lo_frequency(word):
