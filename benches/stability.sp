@@ -1,6 +1,5 @@
 stability of the baseband stage, differential and common-mode loops
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/slice.spice
 .include ../circuits/commutator.spice
 .include ../circuits/driver.spice
@@ -16,10 +15,14 @@ lsup supply_r vdd 1n
 iiref vdd iref 10u
 von on 0 {vdd}
 
-* front end as the load: every unit on, sign 0, so x is steered to inp
+* front end as the load, as the commutator averages it: two cores of four units
+* on, one steered to each input, as in the noise bench. the codes at a 25 mhz lo
+* hold 8.5 units on on average, and x spends half of each lo period on each
+* input. a held sign would hang the whole front end on inp alone.
 rrf rf 0 50
 xbias rf g vcm vdd vdd 0 selfbias
-xcore g inp inn on on on on on on on on on on on on on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 on vdd 0 core
+xcorep g inp inn on on on on 0 0 0 0 0 0 0 0 0 0 0 0 0 on on on on on on on on on 0 on vdd 0 core
+xcoren g inp inn on on on on 0 0 0 0 0 0 0 0 0 0 0 0 0 on on on on on on on on on on 0 vdd 0 core
 
 * ota and its feedback network, with the loop-break probes between them
 xota inp inn outa outb cms vcm iref vdd 0 ota
