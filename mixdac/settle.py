@@ -4,6 +4,8 @@ The gate bias g is judged against vcm, which it must track, and the common
 mode against its own final value. A signal whose LO-period average still
 drifts over the last part of the record is not settled, however close it
 ends to its own final value, because a slow tail looks flat in a short record.
+The reference current into iref is recorded too: its final value, and the
+time at which it first reaches 90 % of that.
 """
 
 import os
@@ -81,21 +83,36 @@ def check_sequencer(time, sign, supply, release=RESET_RELEASE, lo_period=LO_PERI
         raise RecordError(f"the sign line rose {late} times in the last {span * 1e6:g} us, not {expected:g}")
 
 
+def reference(time, current, final_span=FINAL_SPAN):
+    """Final value of the reference current, and the time it first reaches 90 % of that."""
+    last = time >= time[-1] - final_span
+    final = float(np.mean(current[last]))
+    if final <= 0:
+        raise RecordError(f"the reference current ends at {final * 1e6:.3g} uA: it never arrived")
+    return final, float(time[np.argmax(current >= 0.9 * final)])
+
+
 def figures(record, supply=None):
     if supply is not None:
         check_sequencer(record["time"], record["sign"], supply)
     gate, gate_final = settle_time(record["time"], record["g"] - record["vcm"], target=0.0)
     common, common_final = settle_time(record["time"], record["cm"])
-    return {
+    result = {
         "g_vcm_mv": gate_final * 1e3,
         "cm_final_v": common_final,
         "settle_us": max(gate, common) * 1e6,
     }
+    if "iref_i" in record:
+        final, rise = reference(record["time"], record["iref_i"])
+        result["iref_ua"] = final * 1e6
+        result["iref_rise_us"] = rise * 1e6
+    return result
 
 
 def run(directory):
     check_log(read_log(directory))
-    record = read_record(os.path.join(directory, "record.txt"), ("time", "g", "vcm", "cm", "sign", "supply_v"))
+    record = read_record(os.path.join(directory, "record.txt"),
+                         ("time", "g", "vcm", "cm", "sign", "supply_v", "iref_i"))
     return figures(record, supply=float(record["supply_v"][-1]))
 
 

@@ -85,11 +85,17 @@ def sign_wave(time, release=1e-6, period=40e-9, supply=1.8):
     return np.where((time > release) & (phase >= period / 2), supply, 0.0)
 
 
-def record_text(time, g, cm, vcm=0.8, sign=None, supply=1.8):
+def reference_ramp(time, start=0.0, stop=0.5e-6, final=10e-6):
+    """The reference current rising in a straight line from start to stop."""
+    return final * np.clip((time - start) / (stop - start), 0.0, 1.0)
+
+
+def record_text(time, g, cm, vcm=0.8, sign=None, supply=1.8, iref=None):
     sign = sign_wave(time) if sign is None else sign
-    rows = "\n".join(f" {t:.8e} {a + vcm:.8e} {vcm:.8e} {b:.8e} {c:.8e} {supply:.8e}"
-                     for t, a, b, c in zip(time, g, cm, sign))
-    return " time g vcm cm sign supply_v\n" + rows + "\n"
+    iref = reference_ramp(time) if iref is None else iref
+    rows = "\n".join(f" {t:.8e} {a + vcm:.8e} {vcm:.8e} {b:.8e} {c:.8e} {supply:.8e} {i:.8e}"
+                     for t, a, b, c, i in zip(time, g, cm, sign, iref))
+    return " time g vcm cm sign supply_v iref_i\n" + rows + "\n"
 
 
 def dense(stop=6e-6, points=120001):
@@ -123,10 +129,33 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, record_text(time, 0.9 - value, value))
     code, out = run_main(tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert "settle_us = " in out
+    figures = dict(line.split(" = ") for line in out.strip().splitlines())
+    assert float(figures["settle_us"]) == pytest.approx(1 + 0.4 * np.log(0.9 / 10e-3), abs=0.05)
+    # the reference ramps from 0 to 10 uA over the first 0.5 us: 90 % at 0.45 us
+    assert float(figures["iref_ua"]) == pytest.approx(10.0, abs=1e-3)
+    assert float(figures["iref_rise_us"]) == pytest.approx(0.45, abs=0.002)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "column", "transient", "cosim", "idle"])
+@pytest.mark.parametrize("start, stop, final, rise", [(0.0, 0.5e-6, 10e-6, 0.45e-6),
+                                                      (2.5e-6, 2.6e-6, 9.8e-6, 2.59e-6),
+                                                      (1.0e-6, 2.0e-6, 20e-6, 1.9e-6)])
+def test_reference_known_answer(start, stop, final, rise):
+    time = np.linspace(0, 6e-6, 60001)
+    got_final, got_rise = settle.reference(time, reference_ramp(time, start, stop, final))
+    assert got_final == pytest.approx(final, rel=1e-6)
+    assert got_rise == pytest.approx(rise, abs=0.2e-9)
+
+
+def test_reference_that_never_arrives_fails():
+    time = np.linspace(0, 6e-6, 6001)
+    with pytest.raises(RecordError):
+        settle.reference(time, np.zeros(len(time)))
+    with pytest.raises(RecordError):
+        settle.reference(time, -reference_ramp(time))
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "column", "transient", "cosim", "idle", "no_reference",
+                                    "reference_column"])
 def test_command_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
     time, value = exponential(0.4e-6)
     text = record_text(time, 0.9 - value, value)
@@ -141,6 +170,10 @@ def test_command_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
         log += "./cosim1234: Unable to open input file.\n"
     elif damage == "idle":
         text = record_text(time, 0.9 - value, value, sign=np.zeros(len(time)))
+    elif damage == "no_reference":
+        text = record_text(time, 0.9 - value, value, iref=np.zeros(len(time)))
+    elif damage == "reference_column":
+        text = text.replace("supply_v iref_i", "supply_v other", 1)
     write_run(tmp_path, text, log)
     if damage == "missing":
         os.remove(tmp_path / "record.txt")
