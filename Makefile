@@ -1,7 +1,7 @@
 PYTHON ?= python3
 TABLES := build/tables
 
-.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune iref-late sequencer flow lo-sweep plots clean
+.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune leakage iref-late sequencer flow lo-sweep plots clean
 
 all: tables rtl layout extracted
 
@@ -98,6 +98,13 @@ tone-level: tables rtl layout extracted
 retune: tables rtl layout extracted
 	mkdir -p runs
 	for bench in mix13_retune mix13; do signoff sim benches/extra.toml $$bench --corner tt 2>&1; done | tee runs/mix13_retune_tt.txt
+
+# lo leakage at the rf pin with no signal, at the words of the 6.78 and 13.56 mhz
+# channels and of 25 mhz; every bench runs, and a failed one fails the target
+leakage: tables rtl layout extracted
+	mkdir -p runs
+	bash -o pipefail -c '(status=0; for bench in leakage_6m78 leakage_13m56 leakage_25m; do \
+	  signoff sim benches/extra.toml $$bench --corner tt 2>&1 || status=1; done; exit $$status) | tee runs/leakage_tt.txt'
 
 # start-up with iref arriving 2 us after the supply ramp, at the slow and fast cold corners
 iref-late: tables rtl layout extracted

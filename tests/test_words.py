@@ -19,7 +19,7 @@ def rows(path):
     return result
 
 
-@pytest.mark.parametrize("word", [8192, 4443, 1638])
+@pytest.mark.parametrize("word", [8192, 4443, 2222, 1638])
 def test_single_word_tables(word):
     assert rows(os.path.join(BENCHES, f"word_{word}.table")) == [("0p", word)]
 
@@ -30,4 +30,4 @@ def test_retune_table():
 
 def test_every_table_is_checked():
     names = sorted(os.path.basename(path) for path in glob.glob(os.path.join(BENCHES, "word_*.table")))
-    assert names == ["word_1638.table", "word_4443.table", "word_8192.table", "word_retune.table"]
+    assert names == ["word_1638.table", "word_2222.table", "word_4443.table", "word_8192.table", "word_retune.table"]
