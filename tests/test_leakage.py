@@ -121,8 +121,8 @@ def test_known_answer_of_each_harmonic(ftw):
 
 
 @pytest.mark.parametrize("ftw", [4443, 2222])
-def test_neighbours_60_db_up_leave_the_line(ftw):
-    # lines 3.4 MHz away and 60 dB stronger, as the folded sequence puts beside every harmonic
+def test_neighbours_far_stronger_leave_the_line(ftw):
+    # lines 3.4 MHz away and 50 to 70 dB stronger, as the folded sequence puts beside every harmonic
     offset = fold_offset(ftw)
     amplitudes = [3e-6, 10e-6, 3e-6, 1e-6, 2e-6]
     record = synthetic(ftw, amplitudes, neighbours=[(offset, 1e-3), (-offset, 3e-3)])
