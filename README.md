@@ -185,6 +185,8 @@ Runs made by hand outside CI, each recorded in `runs/`:
 | `make tone-level` | mix25 at tt and ss_hot with tones of 20 mV |
 | `make mix5` | three tones at a 5 MHz LO at ff_cold |
 | `make retune` | the 13.56 MHz channel at tt after a retune from 25 MHz without reset, beside mix13 |
+| `make leakage` | the LO leakage at the rf pin into a quiet 50 ohm source, 1st to 5th harmonic, at the 6.78 and 13.56 MHz channels and at 25 MHz, at tt |
+| `make iref-late` | the start-up bench with iref arriving 2 us after the supply ramp, at ss_cold and ff_cold |
 | `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | mix25 at ss_hot with the mismatch samples, a run that no row holds |
 | `make lo-sweep` | lo_sweep at tt, its curve copied to `runs/lo_sweep_tt.csv` |
 | `make plots` | the datasheet's curves in `doc/`, from the last `signoff run` of the channel and `runs/lo_sweep_tt.csv` |

@@ -416,3 +416,46 @@ poles.
 Icarus 13 accepts neither unpacked nor packed array parameters, so the first
 form of the table's step indices did not compile. They are returned by a
 function with a case statement.
+
+## Stability read with the front end on one input
+
+The stability bench held the sign at 0 with every unit on, so the whole front
+end hung on inp and inn carried nothing, as in the first noise bench. It now
+carries two cores of four units on, one steered to each input, as the noise
+bench does and as the commutator loads the stage on average (8.5 units on at a
+25 MHz LO, x on each input for half of each period). The figures moved by less
+than a degree:
+
+| Corner | pm_diff_deg | pm_cm_deg | tail_margin_mv |
+|---|---|---|---|
+| tt | 72.30 to 71.71 | 90.08 to 90.06 | 405.9 to 406.6 |
+| ss_cold | 77.16 to 76.84 | 95.00 to 95.00 | 158.1 to 157.6 |
+| ss_hot | 72.65 to 72.17 | 90.04 to 90.02 | 330.5 to 330.9 |
+| ff_cold | 72.12 to 71.37 | 89.96 to 89.93 | 502.0 to 503.1 |
+
+## R_bias's noise weighted as each unit's own
+
+The noise estimate counted all the front end's noise other than the source's
+as the units' own, independent from unit to unit, and weighted it by the mean
+number of units on. R_bias's noise reaches the units through g, which they all
+share, so it adds up across the units as the source's does and follows the
+mean square of the code. The estimate now takes the self-bias's noise (R_bias
+and the replica) apart and weights it so; a noiseless mixer reads 0 dB with a
+pure sine LO and 0.91 dB hard-switched. At tt the noise figure went from 9.754
+to 9.750 dB at 25 MHz, from 9.626 to 9.616 dB at 13.56 MHz and from 9.827 to
+9.795 dB at 6.78 MHz, and R_bias's share of the front end's noise is unchanged.
+
+## Start-up biased before the supply was up
+
+The start-up bench drove iref with an ideal 10 uA source from t = 0, so the
+OTA was biased while the supply was still at 0. The bench now feeds iref from
+a reference of its own: a current that ramps with the supply, copied through an
+NMOS mirror and a PMOS mirror on the channel's supply, which can deliver only
+as far as the supply allows. It reaches 90 % at 0.47 us and ends at 10.23 uA at
+tt and 9.98 uA at ss_cold. The settling time went from 0.645 to 0.716 us at tt
+and from 0.88 to 0.95 us at ss_cold. Shorter records were tried on the same
+runs: at ss_cold the common mode still moves by 4.3 mV/us at 1.8 us, more than
+the drift test allows, so the record stays at 2 us. With iref arriving at 2.5 us,
+1.5 us after the reset release, the channel settles by 2.91 us at ss_cold and
+2.81 us at ff_cold; at ff_cold the baseband common mode sits at 0.69 V until
+iref comes.

@@ -16,6 +16,12 @@ CSVs of 948e327 and that run's mix25 record at tt.
 | mix13_retune_tt.txt | `make retune` | 542b43a |
 | lo_sweep_tt.csv | the lo_sweep bench's curve, copied from the clean-clone CI run of 948e327 (`build/signoff/channel/spec/lo_sweep/tt/lo_sweep.csv`); `make lo-sweep` writes the same file from a run of its own | 948e327 |
 | signoff_values_948e327.csv | signoff's `spec/values.csv` of the channel, copied from the same CI run | 948e327 |
+| leakage_tt.txt | `make leakage` | 1e13c38 |
+| leakage_6m78_tight_tt.txt | `signoff sim benches/extra.toml leakage_6m78_tight --corner tt` | 70731ae |
+| startup_iref_late.txt | `make iref-late` | 1e13c38 |
+| startup_tt_ss_cold.txt | `signoff sim signoff/channel.toml startup --corner C`, C = tt, ss_cold | cac73d5 |
+| stability_corners.txt | `signoff sim signoff/channel.toml stability --corner C`, C = tt, ss_cold, ss_hot, ff_cold | 3d08cf0 |
+| noise_tt.txt | `signoff sim signoff/channel.toml noise --corner tt` | 7be0632 |
 
 Every row of the crossed-corner run was met: the stability, driver-timing and
 core benches at sf, fs, ff at 125 C and 1.62 V, ss at -40 C and 1.62 V with res
@@ -28,3 +34,24 @@ The retune run plays tuning word 8192 (25 MHz) for 0.5 us and then 4443
 (13.56 MHz) without reset, through the sequencer's RTL, and reads the gain from
 1.0 to 2.25 us: 17.783 dB, against 17.778 dB for mix13 in the same run, which
 starts from reset with 4443.
+
+The leakage runs hold the channel running from the sequencer's RTL with its rf
+pin into a quiet 50 ohm source, and read the voltage at the pin at each LO
+harmonic and the power that it delivers into the source. The second harmonic
+is the largest at every word: -70.1 dBm at the 6.78 MHz channel, -64.2 dBm at
+the 13.56 MHz channel and -60.6 dBm at 25 MHz (99, 195 and 294 uV peak), and
+the fourth is -78.4, -73.2 and -92.5 dBm. The second stands above the -80 dBm
+that a later receiver on the same pin will hold at every word, and the fourth
+at the two ISM channels; the odd harmonics lie between -92 and -117 dBm. The even harmonics lead, as the number of units on, which repeats
+twice in each LO period, would make them through the units' gate charge on g,
+which C_ac carries to the pin. The reader's floor, what its window lets in from
+the neighbouring lines, is -160 dBm or lower at every harmonic. The 6.78 MHz
+bench at a quarter of the default reltol, vntol of 10 nV and no device bypass
+moved the 2nd, 4th and 5th harmonics by 0.15 dB or less and the 1st and 3rd
+(-112 and -117 dBm) by 0.8 and 3.0 dB, so the simulation itself resolves lines
+down to about -105 dBm.
+
+The start-up bench feeds iref from a reference of its own that ramps with the
+supply. It settled in 0.716 us at tt and 0.95 us at ss_cold, with iref at
+10.23 and 9.98 uA. With iref arriving at 2.5 us, 1.5 us after the reset
+release, it settled in 2.91 us at ss_cold and 2.81 us at ff_cold.
