@@ -2,7 +2,7 @@ PYTHON ?= python3
 TABLES := build/tables
 CORES ?= 4
 
-.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune accuracy spurs sequencer flow lo-sweep plots clean
+.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune accuracy spurs leakage iref-late sequencer flow lo-sweep plots clean
 
 all: tables rtl layout extracted
 
@@ -137,6 +137,19 @@ accuracy: tables rtl layout extracted $(VARIANTS)
 # the sequence's largest close-in spurs over the lo_sweep words, for the datasheet
 spurs:
 	$(PYTHON) -c "from mixdac.model.__main__ import SWEEP_WORDS; print(*SWEEP_WORDS)" | xargs $(PYTHON) -m mixdac.floor > runs/spurs.md
+
+# lo leakage at the rf pin with no signal, at the words of the 6.78 and 13.56 mhz
+# channels and of 25 mhz; every bench runs, and a failed one fails the target
+leakage: tables rtl layout extracted
+	mkdir -p runs
+	bash -o pipefail -c '(status=0; for bench in leakage_6m78 leakage_13m56 leakage_25m; do \
+	  signoff sim benches/extra.toml $$bench --corner tt 2>&1 || status=1; done; exit $$status) | tee runs/leakage_tt.txt'
+
+# start-up with iref arriving 2 us after the supply ramp, at the slow and fast cold corners
+iref-late: tables rtl layout extracted
+	mkdir -p runs
+	bash -o pipefail -c '(status=0; for corner in ss_cold ff_cold; do \
+	  signoff sim benches/extra.toml startup_iref_late --corner $$corner 2>&1 || status=1; done; exit $$status) | tee runs/startup_iref_late.txt'
 
 clean:
 	rm -rf build
