@@ -1,5 +1,4 @@
 noise: front end at the lo, baseband stage at baseband
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/slice.spice
 .include ../circuits/commutator.spice
 .include ../circuits/driver.spice

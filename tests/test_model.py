@@ -300,7 +300,7 @@ def test_model_plan_covers_the_window_on_the_same_bins():
         window = post.BENCHES[bench]
         plan = command.model_plan(bench)
         assert plan.words == [command.WORDS[bench]]
-        assert plan.settle == window.start and plan.settle + plan.record >= window.stop
+        assert plan.settle == window.start and plan.settle + plan.record == pytest.approx(window.stop)
         assert [abs(offset) for _, offset, _ in plan.tones] == list(window.tones.values())
     assert [harmonic for harmonic, _, _ in command.model_plan("mix5").tones] == [1, 3, 5]
 

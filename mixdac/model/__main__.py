@@ -169,11 +169,11 @@ def lo_sweep():
 
 
 def model_plan(bench):
-    """The transistor bench's plan for the model, recorded past the window's end so one reader serves both."""
+    """The transistor bench's plan and window for the model, whose uniform record the same reader takes."""
     window = post.BENCHES[bench]
     tones = [(post.HARMONICS.get(name, 1), post.SIDES.get(name, 1) * offset, window.amplitude)
              for name, offset in window.tones.items()]
-    return rnm.Plan([WORDS[bench]], tones=tones, settle=window.start, record=2 * (window.stop - window.start))
+    return rnm.Plan([WORDS[bench]], tones=tones, settle=window.start, record=window.stop - window.start)
 
 
 def model_levels(record, bench):
