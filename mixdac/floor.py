@@ -74,6 +74,24 @@ def rejection(word, tones, start, stop, first_code=0.0):
             for (harmonic, _), level in zip(tones[1:], levels[1:])}
 
 
+def allowed_range(figure, floor_db, margin=20.0):
+    """(low, high) in dB that a rejection figure can stand for, given its plan's floor.
+
+    The floor's error and the design's own add as vectors of unknown phase, so
+    the design's error lies within the floor's of the measured one. A figure
+    whose floor lies margin dB past it is read as exact, and (figure, figure)
+    comes back.
+    """
+    if not (math.isfinite(figure) and floor_db > 0 and figure > 0):
+        raise ValueError(f"a rejection of {figure!r} dB against a floor of {floor_db!r} dB has no range")
+    if floor_db - figure >= margin:
+        return figure, figure
+    measured, spur = 10 ** (-figure / 20), 10 ** (-floor_db / 20)
+    low = -20 * math.log10(measured + spur)
+    high = -20 * math.log10(measured - spur) if measured > spur else math.inf
+    return low, high
+
+
 def spectrum(word, low, high):
     """Frequencies and line amplitudes of the staircase from low to high, over one whole period of the accumulator."""
     count = 2 ** sequence.PHASE_BITS

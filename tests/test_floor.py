@@ -125,3 +125,20 @@ def test_command_prints_a_row_a_word_and_fails_on_a_bad_word():
     assert len(rows) == 2 and "-41.5" in rows[0] and "none" in rows[1]
     bad = subprocess.run(command + ["70000"], capture_output=True, text=True)
     assert bad.returncode != 0 and "error" in bad.stderr
+
+
+def test_allowed_range_known_answers():
+    # a floor 20 dB past the figure reads as exact
+    assert floor.allowed_range(30.0, 50.0) == (30.0, 30.0)
+    # error 0.1 against a floor error of 0.05: 0.05 to 0.15
+    low, high = floor.allowed_range(20.0, 20 * math.log10(20))
+    assert low == pytest.approx(-20 * math.log10(0.15), abs=1e-9)
+    assert high == pytest.approx(-20 * math.log10(0.05), abs=1e-9)
+    # a floor at or above the figure allows any rejection above it
+    assert floor.allowed_range(40.0, 38.0)[1] == math.inf
+
+
+@pytest.mark.parametrize("figure, floor_db", [(math.nan, 40.0), (30.0, -1.0), (math.inf, 40.0)])
+def test_allowed_range_of_a_bad_figure_fails(figure, floor_db):
+    with pytest.raises(ValueError):
+        floor.allowed_range(figure, floor_db)
