@@ -460,3 +460,46 @@ the drift test allows, so the record stays at 2 us. With iref arriving at 2.5 us
 1.5 us after the reset release, the channel settles by 2.91 us at ss_cold and
 2.81 us at ff_cold; at ff_cold the baseband common mode sits at 0.69 V until
 iref comes.
+
+## Intermodulation on the rejection bins
+
+The three tones at LO + 937.5 kHz, 3 LO + 625 kHz and 5 LO + 312.5 kHz were
+evenly spaced, so 2 f3 - f1 and f1 + f5 - f3 fell on the fifth- and
+third-harmonic bins, and inverting one tone moved HR5 at tt by 1.9 dB. A plan
+on bins 2, 5 and 3 of a 5.12 us window kept every third-order product off the
+bins but let second-order ones through the even LO components, which the
+sign edges' small asymmetry leaves in the commutated current. In the accuracy
+runs of 0b4f966 inverting the third-harmonic tone moved HR5 at tt from 47.2 to
+45.8 dB (f3 - f1 through 2 LO lands on the fifth-harmonic bin), and inverting
+the fifth moved HR3 by 0.5 dB. No plan of fewer than seven bins below 1 MHz
+keeps both orders off every bin. The benches now carry LO + 750 kHz,
+3 LO - 875 kHz and 5 LO - 500 kHz on an 8 us window (bins 6, 7 and 4), which
+does, at 8.5 us of simulated time against 3.7 us before.
+
+## Floor of an aperiodic word set by the staircase's alignment
+
+The first floors of word 1638 disagreed with the ideal model by up to 14 dB.
+At a word whose sequence does not repeat within the window, the close-in
+spurs convert each tone onto the neighbouring bins, and those conversions add
+as vectors whose phases follow where the staircase starts against the tones:
+moving the first code by 2.5 ns moved the floor by up to 7 dB. The floor now
+starts the staircase where the benches' sequencer puts its first code
+(37.5 ns, five pipeline edges after the reset release at 10.1 ns and one
+falling-edge launch), with the tones as sines from t = 0 as the SIN sources
+are, and the model's tones lead its word by the same time. The plan was chosen
+among the product-free ones for the highest floor at words 1638, 2222 and 4443
+at that alignment (46.2, 47.8 and 51.4 dB, within 0.7 dB for a first code
+0.5 ns either way).
+
+## Model records read as non-uniform
+
+The model stamped its samples with seven digits, so a record of 10 us no
+longer sat on one uniform grid and the reader resampled it, which needs the
+record to run past the window. The stamps have 13 digits, and the model records
+exactly the transistor bench's window.
+
+## Tighter xtrtol ignored in a deck
+
+An `.option xtrtol=3.5` line after the fixture's `.option xtrtol=7` left the
+run unchanged, point for point. The xtrtol variant of the accuracy runs
+includes a copy of the fixture with the value changed.
