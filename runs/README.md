@@ -1,6 +1,6 @@
 # Recorded runs
 
-Each text file is the output of a make target, run by hand outside CI, as it
+Each text file is the output of a make target, run outside CI, as it
 printed it, and each CSV a copy of what a run wrote. Failures are kept as they
 came. The datasheet's curves (`doc/gain_corners.png`, `doc/rejection_band.png`,
 `doc/spectrum_25m.png`) are drawn by `python3 -m mixdac.plots` from the two
