@@ -24,9 +24,11 @@ that covers it. Pending keys are listed in ``signoff/pending``.
      - alpha at most 0.003 at ff_cold, C_bb of at least 5 C_f, slice L of
        0.5 um, per-code weights in the model.
      - mix25 hr3 at ff_cold; the core bench of the model's block runs steps
-       the extracted core through codes 0 to 13 at every corner, and the row
-       weight_compression holds G(12)/12 over G(5)/5 at 0.979 or more at
-       ff_cold (alpha at most 0.003).
+       the extracted core through codes 0 to 13 at every corner; the weights
+       bench holds codes 5 and 12 with the core driving the baseband stage
+       and its gate driven through C_ac, and the row weight_compression
+       holds G(12)/12 over G(5)/5 there at 0.979 or more at every corner
+       (alpha at most 0.003).
    * - DR2
      - A disabled slice's channel charge leaves g, so code-12 samples see
        1.2 % less gate voltage with a C_ac of 20 pF (0.0034 of HR3).
