@@ -54,7 +54,7 @@ xline9 t9 clk q9 qb9 vdd vss driver
 xline10 t10 clk q10 qb10 vdd vss driver
 xline11 t11 clk q11 qb11 vdd vss driver
 xline12 t12 clk q12 qb12 vdd vss driver
-xlinesign tsign clk s s_b vdd vss driver strength=2
+xlinesign tsign clk s s_b vdd vss driver strength=3
 .ends
 
 * the two copies see the same edges, so everything but the gate offset cancels in their difference

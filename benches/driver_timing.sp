@@ -41,8 +41,8 @@ vxa xa xa_bias 0
 vxb xb xb_bias 0
 
 * two sign lines, inp and inn offset either way from x
-xsigna sign clk_local sa sa_b vdd 0 driver strength=2
-xsignb sign clk_local sb sb_b vdd 0 driver strength=2
+xsigna sign clk_local sa sa_b vdd 0 driver strength=3
+xsignb sign clk_local sb sb_b vdd 0 driver strength=3
 xsignlasta sa sa_b spa sna vdd 0 driver_sign_last
 xsignlastb sb sb_b spb snb vdd 0 driver_sign_last
 xcomma xca inpa inna spa sna 0 commutator
@@ -81,10 +81,10 @@ cwena ena 0 9f
 cwenab ena_b 0 9f
 cwenb enb 0 9f
 cwenbb enb_b 0 9f
-cwspa spa 0 14f
-cwsna sna 0 12f
-cwspb spb 0 14f
-cwsnb snb 0 12f
+cwspa spa 0 26f
+cwsna sna 0 25f
+cwspb spb 0 26f
+cwsnb snb 0 25f
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ xline9 therm9 clk_local q9 qb9 vdd vss driver
 xline10 therm10 clk_local q10 qb10 vdd vss driver
 xline11 therm11 clk_local q11 qb11 vdd vss driver
 xline12 therm12 clk_local q12 qb12 vdd vss driver
-xlinesign sign clk_local s s_b vdd vss driver strength=2 ; drives the doubled sign last stage
+xlinesign sign clk_local s s_b vdd vss driver strength=3 ; drives the sign last stage and its wide switches
 
 xcore g inp inn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 s s_b vdd vss core
 

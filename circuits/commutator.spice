@@ -1,7 +1,9 @@
 * 2-path commutator
 
 .subckt commutator x inp inn sp sn vss
-* nmos alone, because a pmos at x does not conduct at ss_cold
-xmp x sp inp vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=91.6 ps=103.05
-xmn x sn inn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=91.6 ps=103.05
+* nmos alone, because a pmos at x does not conduct at ss_cold. each switch sits in
+* a p-well of its own over deep n-well with the body on its source, which takes the
+* body effect out of its threshold. a body on x would couple both gates' edges into x.
+xmp x sp inp inp sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=137.4 ps=148.85
+xmn x sn inn inn sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=137.4 ps=148.85
 .ends

@@ -14,23 +14,23 @@ SIZES = {
     "last.xm2": ("nfet_01v8", 8.0, 0.15, 2),
     "last.xm3": ("pfet_01v8", 17.0, 0.15, 4),
     "last.xm4": ("nfet_01v8", 2.6, 0.15, 1),
-    "sign.xm1": ("pfet_01v8", 4.0, 0.15, 1),
-    "sign.xm2": ("nfet_01v8", 2.0, 0.15, 1),
-    "sign.xm3": ("pfet_01v8", 40.0, 0.15, 10),
-    "sign.xm4": ("pfet_01v8", 2.0, 0.15, 1),
-    "sign.xm5": ("nfet_01v8", 20.0, 0.15, 8),
-    "sign.xm6": ("nfet_01v8", 20.0, 0.15, 8),
-    "sign.xm7": ("pfet_01v8", 32.0, 0.15, 8),
-    "sign.xm8": ("nfet_01v8", 7.0, 0.15, 2),
-    "commutator.xmp": ("nfet_01v8_lvt", 80.0, 0.15, 16),
-    "commutator.xmn": ("nfet_01v8_lvt", 80.0, 0.15, 16),
+    "sign.xm1": ("pfet_01v8", 6.0, 0.15, 2),
+    "sign.xm2": ("nfet_01v8", 3.0, 0.15, 1),
+    "sign.xm3": ("pfet_01v8", 60.0, 0.15, 15),
+    "sign.xm4": ("pfet_01v8", 3.0, 0.15, 1),
+    "sign.xm5": ("nfet_01v8", 30.0, 0.15, 12),
+    "sign.xm6": ("nfet_01v8", 30.0, 0.15, 12),
+    "sign.xm7": ("pfet_01v8", 48.0, 0.15, 12),
+    "sign.xm8": ("nfet_01v8", 10.5, 0.15, 3),
+    "commutator.xmp": ("nfet_01v8_lvt", 120.0, 0.15, 24),
+    "commutator.xmn": ("nfet_01v8_lvt", 120.0, 0.15, 24),
 }
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "met2.label": (69, 5), "met3.label": (70, 5),
+    "lvtn": (125, 44), "dnwell": (64, 18), "met2.label": (69, 5), "met3.label": (70, 5),
 }
 CUTS = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.2}
 
@@ -310,11 +310,12 @@ def row():
 
 
 def centre():
-    """Commutator between the two halves of the sign stage, mirrored about the centre line."""
-    half = 0.4 + finger("commutator.xmp")
+    """Commutator between the two halves of the sign stage, mirrored about the centre line.
+    Each switch has a p-well of its own over one deep n-well, whose ring joins the sign stage's n-well."""
+    half = 0.8 + finger("commutator.xmp")
     reach = max(finger(name) for name in SIZES if name.startswith("sign."))
     switch_p, switch_n = Frame(CENTRE - half), Frame(CENTRE + half, flip=True)
-    left, right = Frame(CENTRE - half - 1.4 - reach), Frame(CENTRE + half + 1.4 + reach, flip=True)
+    left, right = Frame(CENTRE - half - 2.9 - reach), Frame(CENTRE + half + 2.9 + reach, flip=True)
     n_top = -2.3
     lower_jog, upper_jog = n_top + 0.45, n_top + 1.0
 
@@ -326,10 +327,23 @@ def centre():
     xmp = mos(switch_p, "commutator.xmp", n_top - height("commutator.xmp"))
     xmn = mos(switch_n, "commutator.xmn", n_top - height("commutator.xmn"))
 
-    # taps, then p devices
+    # isolated p-wells: the ring's inner edges, the deep n-well 1.03 beyond them and the ring 0.4
+    # beyond that, with an n-well strip down the centre line between the two
+    hole = (switch_p.x(-1.0), switch_n.x(-1.0))
+    strip = (CENTRE - 0.42, CENTRE + 0.42)
+    deep = (hole[0] - 1.03, hole[1] + 1.03)
+    ring = (deep[0] - 0.4, deep[1] + 0.4)
+    hole_top = n_top + 0.4
+    deep_top, ring_top = hole_top + 1.03, hole_top + 1.43
+
+    # taps, each switch's body tap on its source between the two vss taps, then p devices
     ptap_y = min(m6.bottom, m2.bottom, xmp.bottom) - 0.5 - TAP
     ntap_y = ptap_y - 0.6 - TAP
-    ptap, ntap = (tap_row(left.x(-0.9), right.x(-0.9), y) for y in (ptap_y, ntap_y))
+    ptap = tap_row(left.x(-0.9), ring[0] - 0.2, ptap_y)
+    tap_row(ring[1] + 0.2, right.x(-0.9), ptap_y)
+    body = tap_row(hole[0] + 0.2, strip[0] - 0.2, ptap_y)
+    tap_row(strip[1] + 0.2, hole[1] - 0.2, ptap_y)
+    ntap = tap_row(left.x(-0.9), right.x(-0.9), ntap_y)
     p_top = ntap_y - 0.9
     m4 = mos(left, "sign.xm4", p_top - height("sign.xm4"))
     m3 = mos(left, "sign.xm3", m4.bottom - 0.9 - height("sign.xm3"))
@@ -341,10 +355,18 @@ def centre():
     # wells and implants
     x1, x2 = left.x(-1.2), right.x(-1.2)
     rect("nsdm", x1, ptap_y + TAP + 0.25, x2, n_top + 0.4)
-    rect("psdm", x1, ntap_y + TAP + 0.3, x2, ptap_y + TAP + 0.25)
+    for low, high in ((x1, deep[0] - 0.2), (deep[0] + 0.2, deep[1] - 0.2), (deep[1] + 0.2, x2)):
+        rect("psdm", low, ntap_y + TAP + 0.3, high, ptap_y + TAP + 0.25)
     rect("nsdm", x1, p_top + 0.45, x2, ntap_y + TAP + 0.3)
     rect("psdm", x1, p_bottom - 0.45, x2, p_top + 0.45)
-    rect("nwell", x1, p_bottom - 0.4, x2, ntap_y + TAP + 0.35)
+    well_top = ntap_y + TAP + 0.35
+    rect("nwell", x1, p_bottom - 0.4, x2, well_top)
+    rect("nwell", ring[0], well_top - 0.1, hole[0], ring_top)
+    rect("nwell", hole[1], well_top - 0.1, ring[1], ring_top)
+    rect("nwell", ring[0], hole_top, ring[1], ring_top)
+    rect("nwell", strip[0], well_top - 0.1, strip[1], hole_top + 0.1)
+    # the deep n-well's lower edge lies in the n-well, clear of the pmos implant below
+    rect("dnwell", deep[0], ntap_y - 0.4, deep[1], deep_top)
     rect("lvtn", switch_p.x(-0.9), xmp.bottom - 0.3, switch_n.x(-0.9), n_top + 0.3)
 
     # rails, fed from the slice row on spare tracks of columns 4 and 10
@@ -402,7 +424,7 @@ def centre():
     label("met2", "s", left.track(3), bottom + 0.1)
     label("met2", "s_b", right.track(3), bottom + 0.1)
 
-    # commutator gates from the sign stage, drains up to x, sources down to inp and inn
+    # commutator gates from the sign stage, drains up to x, sources down to inp and inn and to the body tap
     tracks = int((finger("commutator.xmp") - TRACK0 - 0.15) / TRACK) + 1
     for device, frame, driver, name in ((xmp, switch_p, left, "inp"), (xmn, switch_n, right, "inn")):
         frame.rect("met1", -0.6, device.top, -0.33, upper_jog + 0.15)
@@ -411,6 +433,7 @@ def centre():
         for index in range(tracks // 2):
             device.tie(index, 0)
             track(frame, index, bottom + 0.6, device.stripes[-1])
+            cut("via", frame.track(index), body)
             cut("via2", frame.track(index), bottom + 0.6)
         for index in range(tracks // 2, tracks):
             device.tie(index, 1)
