@@ -52,15 +52,17 @@ runs at the same corner, carries the rejection across the band.
 ## Layout
 
 The core (slices, row-end dummies, every line's last stage and the commutator)
-is drawn by `layout/core.py` with klayout.db and is 90 by 45 um. The 15 slice
+is drawn by `layout/core.py` with klayout.db and is 90 by 52 um. The 15 slice
 columns stand in one row, each unit's last stage directly above its slice, so
 every unit's en and en_b wires are the same drawing. Code line k sits in column
 7 + (k + 1)/2 for odd k and 7 - k/2 for even k, so the centroid of units 1 to N
 stays within half a pitch of the centre for every code N. The commutator and the
 sign last stage sit below the centre of the row, the switch to inp on one side
-of the centre line and the switch to inn mirrored on the other. g (4.7 um) and x
-(2 um) run along the row on metal 3, and every port is labelled on metal in the
-top cell.
+of the centre line and the switch to inn mirrored on the other. Each switch
+sits in a p-well of its own over one deep n-well, with its body tapped to its
+source, and the deep n-well's ring joins the sign stage's n-well. g (4.7 um)
+and x (2 um) run along the row on metal 3, and every port is labelled on metal
+in the top cell.
 
 ![core layout](doc/core_layout.png)
 
@@ -108,7 +110,7 @@ d_cosim. The worst value over the row's corners is given, with the range.
 | HR3, 5 MHz LO (project row) | at least 28 dB | 29.8 dB | ff_cold | |
 | HR5, 5 MHz LO (project row) | at least 28 dB | 34.3 dB | ff_cold | |
 | Gate attenuation step, code 12 over 5 (project row) | within 0.4 % | 0.31 % | ff_cold | 0.20 to 0.31 % |
-| Weight compression G(12)/12 over G(5)/5 (project row) | at least 0.979 | 0.995 | ff_cold | |
+| Weight compression G(12)/12 over G(5)/5 (project row) | at least 0.979 | 0.992 | ss_hot | 0.992 to 0.996 |
 | Unit pulse error (project row) | within 20 ps | 9.2 ps | ss_cold | -1.2 to 9.2 |
 | Unit and sign edge spread (project row) | at most 40 ps | 13.8 ps | ss_hot | 6.6 to 13.8 |
 | Commutator gap, rising and falling sign (project rows) | within 40 ps | 28.8 ps | ss_cold | 0.6 to 28.8 |
@@ -117,6 +119,10 @@ d_cosim. The worst value over the row's corners is given, with the range.
 | x - vcm, corners (project row) | within 100 mV | 12.2 mV | ss_cold | -6.8 to 12.2 |
 | x - vcm, mismatch (project row) | within 100 mV | -24.4 mV | tt sample 2 | -24.4 to -0.7 |
 | R_bias share of front-end noise at 25 MHz (project row) | at most 0.01 | 0.0055 | tt | |
+
+The weight compression row reads the weights bench, which the run of 948e327
+did not hold. Its figure comes from `signoff sim` of that bench at the four
+locked corners on commit e9e2333.
 
 The core's own row, in `signoff/core.toml` at tt, ss_hot and ff_cold, is the
 worse of HR3 and HR5 of the core's conversion waveform at a 25 MHz LO: 41.4 dB

@@ -222,7 +222,7 @@ combined with the code weights of each tuning word (tt, same run).
 
 The core (the 13 slices, a dummy at each end of the row, every line's last
 stage and the commutator) is drawn by `layout/core.py` with klayout.db and
-measures 90 by 45 um. It is clean in KLayout's and Magic's DRC and matches its
+measures 90 by 52 um. It is clean in KLayout's and Magic's DRC and matches its
 schematic in netgen.
 
 ![core layout](core_layout.png)

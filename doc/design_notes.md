@@ -416,3 +416,82 @@ poles.
 Icarus 13 accepts neither unpacked nor packed array parameters, so the first
 form of the table's step indices did not compile. They are returned by a
 function with a case statement.
+
+## Weight compression read against held inputs
+
+The row weight_compression first read G(12)/12 over G(5)/5 from the core bench
+of the model's block runs, whose commutator drives inputs held at an ideal vcm,
+and at ff_cold alone. The weights bench holds codes 5 and 12 with either sign,
+with the core driving the baseband stage and its gate driven through C_ac from
+50 ohm. At 25 MHz the stage's input reads 12 to 18 ohm resistive beside about
+50 ohm of C_bb, which adds to the switch against the units' output
+conductance. On the commutator of 80 um switches the ratio read 0.9906 at tt,
+0.9888 at ss_cold, 0.9802 at ss_hot and 0.9905 at ff_cold, with 39.5, 102,
+152 and 16.7 ohm for the switch (commit ee8c0c2), so ss_hot stood 0.001 above
+the row's 0.979.
+
+The bench runs two copies whose tones are in opposite phase and reads the
+difference, because the units' DC current steps at every code change and the
+baseband stage's slow settling otherwise leaks into a one-period fit (0.9892 to
+0.9906 at ff_cold for fits with no drift, a slope and a curve). Each code is
+held for 70 ns and read over the last tone period but 2 ns. The baseband
+stage's own response to the step in the tone's current takes about 30 ns to
+die away, and windows from 10 to 58 ns after the edge in a 100 ns hold at
+ss_hot read 0.9798 up to 22 ns and 0.9803 from 30 ns on.
+
+## Commutator on-resistance from the body effect
+
+With its body on vss, a switch at x near mid-supply has its threshold raised by
+about 0.8 V of source-body bias against a gate drive of vdd - vcm, so its
+on-resistance at ss_hot was nine times that at ff_cold. A DC run of one 80 um
+switch at the replica's vcm read 169 ohm at ss_hot with its body on vss, 85 ohm
+with its body on its source and 84 ohm at twice the width with its body on vss.
+A native nfet_03v3_nvt read 49 ohm but would need thick oxide and 0.5 um gates
+in the drawn core. Each switch now sits in a p-well of its own over one deep
+n-well, with its body tapped to its source, and is 120 um wide in 24 fingers.
+The sign last stage is 1.5 times as wide and the sign line's driver is
+`strength=3`, so the sign flip-flop now puts three times a unit's load on the
+local clock line. The extracted core gives 26 and 25 fF on sp and sn to the
+rails, x and the switch's own source, which the driver bench carries. The deep
+n-well's ring joins the sign stage's n-well, and the core is 90 by 52 um.
+
+The attempts below were read by the weights bench and by mix25 cut to 0.9 us,
+with x read over 0.5 to 0.9 us. The ff_cold x figures come from the operating
+point of the next entry.
+
+| Attempt | Switch, ss_hot and ff_cold | G(12)/12 over G(5)/5, ss_hot and ff_cold | x peak at tt, ss_cold, ss_hot, ff_cold | Kept |
+|---|---|---|---|---|
+| 80 um, body on vss (commit ee8c0c2) | 152, 16.7 ohm | 0.9802, 0.9905 | 39.7, 60.0, 55.7, 37.4 mV | |
+| 120 um, one p-well for both, body on x | 50.8, 9.1 ohm | 0.9919, 0.9925 | 47.9, 65.8, 68.5, 42.0 mV | no |
+| 120 um, a p-well each, body on the source | 50.8, 9.1 ohm | 0.9919, 0.9925 | 33.2, 36.3, 40.6, 33.4 mV | yes |
+
+With the body on x, each switch's gate-to-body capacitance couples its gate's
+edge into x, and the peaks at the sign edges rose. With each body on its own
+source that charge goes to C_bb, and the peak fell below the old one at every
+corner. x - vcm read -8.14, 11.68, -6.44 and -12.08 mV against -8.23, 12.00,
+-6.31 and -12.53 mV before.
+
+On commit e9e2333 the weights bench reads 0.9942, 0.9955, 0.9919 and 0.9925 at
+tt, ss_cold, ss_hot and ff_cold, with 18.2, 28.5, 50.8 and 9.1 ohm for the
+switch. The driver bench reads the both-off time at 1.5 to 10.3 ps for a rising
+sign and 8.6 to 27.9 ps for a falling one, the spread at 7.8 to 18.5 ps (the
+sign edges lead the units by up to 18 ps at ss_hot) and the slowest ramp at
+56.3 ps (sn falling at ss_hot), against 0.6 to 12.9, 7.8 to 28.8, 6.6 to 13.8
+and 53.2 ps before. The core row reads 51.0, 46.6 and 51.9 dB at tt, ss_hot and
+ff_cold, against 47.5, 41.4 and 50.9 dB before. mix25 at ss_hot reads HR3 at
+42.5 dB and HR5 at 43.5 dB, against HR3 at 39.4 dB in the CI run of 948e327.
+
+## Flip-flops at mid-supply in the ff_cold operating point
+
+At ff_cold Newton alone did not converge for the mixing benches, and gmin
+stepping settled with the local clock line at 0.83 V and every flip-flop's
+output and front stages near mid-supply, with 140 mA from the supply. That is
+not the transient fallback that the post scripts refuse, so it passed unseen.
+In mix25 cut to 0.9 us, x - vcm averaged 40 mV over 0.5 to 0.9 us on the design
+of commit 277c516, against -12.5 mV once the operating point was right. A TSPC
+flip-flop's output floats while the clock is low. The running-channel include now holds the clock line,
+the clock buffer's inner node and every flip-flop's output at their reset state
+for the operating point (.ic), which then converges at every locked corner.
+Nodesets on the outputs or the lines held at one corner and failed at another,
+and source stepping in place of gmin stepping fell back to a transient
+operating point.
