@@ -296,3 +296,93 @@ found four more cases, B1 to B4.
        open.
      - noise bench (``rbias_share_6m78`` 0.058 and ``nf_dsb_6m78_db``
        9.83 dB in fcc9581); pending (``rbias-noise``).
+
+A review of the signed-off release read the netlists, the decks, the model and
+the records, and ran transistor and model runs of its own at tt, ss_hot and
+ff_cold. Its findings keep the names R4-1 to R4-8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The tones at LO + 937.5 kHz, 3 LO + 625 kHz and 5 LO + 312.5 kHz are
+       evenly spaced, so 2 f3 - f1 and f1 + f5 - f3 land on the rejection
+       bins; inverting the fifth-harmonic tone moved HR5 at tt by 1.9 dB.
+     - serious
+     - LO + 750 kHz, 3 LO - 875 kHz and 5 LO - 500 kHz on an 8 us window,
+       whose second- and third-order products miss all three bins through
+       every LO component up to the 15th (design notes, "Intermodulation on
+       the rejection bins").
+     - ``make accuracy`` (``runs/accuracy.txt``): each harmonic tone inverted
+       in turn at tt and ss_hot; ``tests/test_post.py``.
+   * - R4-2
+     - HR5 at tt settled near 47.1 to 47.5 dB as reltol or trtol tightened,
+       against 46.0 dB at CI's setting.
+     - serious
+     - a convergence record sets CI's setting within 1 dB of the tightest,
+       and the datasheet states each figure's spread.
+     - ``make accuracy``: mix25 at reltol 1e-3, 5e-4, 2.5e-4 and 1.25e-4 and
+       xtrtol 3.5, at tt and ss_hot, with time points and minutes.
+   * - R4-3
+     - At word 1638 the sequence holds LO +- 97.7 kHz at -41.5 dBc, and an
+       ideal staircase through the mix5 plan read 41.9 and 42.3 dB.
+     - serious
+     - every HR figure prints its plan's floor, the same plan through an
+       ideal staircase placed where the benches' sequencer puts its first
+       code; the plan was chosen for the highest floors at the ISM words and
+       5 MHz; the datasheet tabulates the sequence's close-in spurs.
+     - ``hr3_floor_db`` and ``hr5_floor_db`` of mix25 and mix5,
+       ``hr_worst_floor_db`` of lo_sweep; ``tests/test_floor.py``;
+       ``make spurs`` (``runs/spurs.md``).
+   * - R4-4
+     - The model was compared on gain alone; its HR missed the transistors'
+       by -4.6 to +4.4 dB, and its parameter benches hold g and the outputs
+       at ideal sources.
+     - serious
+     - mix13 and mix5 run the transistor deck and the model on one plan with
+       one reader; the parameter benches are not yet driven as the channel
+       drives them.
+     - rows model_gain (mix13), hr3_model_5m and hr5_model_5m (mix5, pending
+       with their figures); pending ``model-hr25``.
+   * - R4-5
+     - Weight compression was held at ff_cold alone, into an ideal short;
+       at ss_hot it read 0.980 with the switch at 169 ohm.
+     - serious
+     - a weights bench into the baseband stage at every corner; each
+       switch in a p-well of its own over a deep n-well with its body on
+       its source, 120 um wide (design notes, "Commutator on-resistance from
+       the body effect").
+     - rows weight_compression (at least 0.99) and switch_on (at most
+       60 ohm) at every corner; the driver-timing rows.
+   * - R4-6
+     - HR3 at a 5 MHz LO at ff_cold was 29.8 dB.
+     - serious
+     - part of the shortfall was a false operating point at ff_cold in every
+       running-channel bench, which the operating point's initial conditions
+       now remove (design notes, "Flip-flops at mid-supply in the ff_cold
+       operating point").
+     - row hr3_5m; mix5 at ff_cold.
+   * - R4-7
+     - The start-up bench held iref at 10 uA from t = 0 with no source
+       impedance; the stability bench held the sign, so one OTA input
+       carried the whole front end.
+     - minor
+     - iref from a bench reference on the ramping supply, a late-iref
+       variant, and two half cores on the OTA inputs.
+     - rows startup, ota_pm and cmfb_pm; ``make iref-late``
+       (``runs/startup_iref_late.txt``).
+   * - R4-8
+     - The README's results came after the layout, with no source column;
+       some limits were not listed, some figures named no run or were stale,
+       a few sentences said what a person did, and the decks held a machine
+       path.
+     - minor
+     - README and datasheet rewritten from the clean-clone run, the pending
+       list extended, the decks without a ``.lib`` line.
+     - ``signoff/pending``; this table.
