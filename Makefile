@@ -105,13 +105,18 @@ retune: tables rtl layout extracted
 RELTOL := reltol_5e-4 reltol_2.5e-4 reltol_1.25e-4
 XTRTOL := xtrtol_3.5
 TIGHTER := $(RELTOL) $(XTRTOL)
-VARIANTS := $(TIGHTER:%=build/variants/mix25_%.sp) build/variants/mix25_invert3.sp build/variants/mix25_invert5.sp
+INVERTED := invert3 invert5 reltol_2.5e-4_invert3 reltol_2.5e-4_invert5
+VARIANTS := $(TIGHTER:%=build/variants/mix25_%.sp) $(INVERTED:%=build/variants/mix25_%.sp)
 
 RELATIVE := s|^\.include \([a-z_]*\.spice\)|.include ../../benches/\1|
 
 build/variants/mix25_invert%.sp: benches/mix25.sp
 	@mkdir -p build/variants
 	sed -e '$(RELATIVE)' -e 's|^\(vtone$* .*sin([^)]*\))|\1 0 0 180)|' $< > $@
+
+# the inversions again at a tolerance whose own error is under 0.1 dB
+build/variants/mix25_reltol_2.5e-4_invert%.sp: build/variants/mix25_invert%.sp
+	sed -e 's|^\(\.param vdd=.*\)|\1\n.option reltol=2.5e-4|' $< > $@
 
 # xtrtol is read from the fixture's own option line, so that variant takes a
 # copy of the fixture; a later option line in the deck does not override it
@@ -128,7 +133,7 @@ $(RELTOL:%=build/variants/mix25_%.sp): build/variants/mix25_%.sp: benches/mix25.
 
 # mix25 at tt and ss_hot under tighter tolerances and with each harmonic tone
 # inverted in turn, against mix25 as CI runs it
-ACCURACY := mix25 $(subst .,p,$(TIGHTER:%=mix25_%)) mix25_invert3 mix25_invert5
+ACCURACY := mix25 $(subst .,p,$(TIGHTER:%=mix25_%)) $(subst .,p,$(INVERTED:%=mix25_%))
 accuracy: tables rtl layout extracted $(VARIANTS)
 	mkdir -p runs
 	signoff sim benches/accuracy.toml $(ACCURACY) --corner tt,ss_hot -j $(CORES) --out build/signoff/accuracy
