@@ -137,7 +137,9 @@ ACCURACY := mix25 $(subst .,p,$(TIGHTER:%=mix25_%)) $(subst .,p,$(INVERTED:%=mix
 accuracy: tables rtl layout extracted $(VARIANTS)
 	mkdir -p runs
 	signoff sim benches/accuracy.toml $(ACCURACY) --corner tt,ss_hot -j $(CORES) --out build/signoff/accuracy
-	$(PYTHON) -m mixdac.accuracy build/signoff/accuracy | tee runs/accuracy.txt
+	bash -o pipefail -c '( $(PYTHON) -m mixdac.accuracy convergence build/signoff/accuracy && \
+	  $(PYTHON) -m mixdac.accuracy inversion build/signoff/accuracy && \
+	  $(PYTHON) -m mixdac.accuracy inversion build/signoff/accuracy --base mix25_reltol_2p5e-4 ) | tee runs/accuracy.txt'
 
 # the sequence's largest close-in spurs over the lo_sweep words, for the datasheet
 spurs:

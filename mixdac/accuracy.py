@@ -18,7 +18,7 @@ CORNERS = ("tt", "ss_hot")
 SETTINGS = [("mix25", "reltol 1e-3, xtrtol 7 (CI)"), ("mix25_reltol_5e-4", "reltol 5e-4"),
             ("mix25_reltol_2p5e-4", "reltol 2.5e-4"), ("mix25_xtrtol_3p5", "xtrtol 3.5"),
             ("mix25_reltol_1p25e-4", "reltol 1.25e-4")]
-INVERSIONS = {"mix25_invert3": 3, "mix25_invert5": 5}
+INVERTED = (3, 5)
 FIGURES = ("gain_db", "hr3_db", "hr5_db", "hr3_floor_db", "hr5_floor_db")
 TOLERANCE_DB = 1.0
 
@@ -81,14 +81,15 @@ def convergence_table(runs, settings=SETTINGS, corners=CORNERS):
     return lines
 
 
-def inversion_table(runs, corners=CORNERS):
+def inversion_table(runs, base=BASE, corners=CORNERS):
+    """Each harmonic tone inverted in turn (bench BASE_invertN) against BASE; and the largest move of an own bin."""
     lines = ["| Tone inverted | Corner | HR3 (dB) | HR5 (dB) | HR3 change | HR5 change | Own bin's change |",
              "|---|---|---|---|---|---|---|"]
     worst = 0.0
-    for bench, harmonic in INVERSIONS.items():
+    for harmonic in INVERTED:
         for corner in corners:
-            run, base = runs[bench, corner], runs[BASE, corner]
-            changes = {name: run[name] - base[name] for name in ("hr3_db", "hr5_db")}
+            run, reference = runs[f"{base}_invert{harmonic}", corner], runs[base, corner]
+            changes = {name: run[name] - reference[name] for name in ("hr3_db", "hr5_db")}
             own = changes[f"hr{harmonic}_db"]
             worst = max(worst, abs(own))
             lines.append(f"| {harmonic} LO | {corner} | {run['hr3_db']:.2f} | {run['hr5_db']:.2f} | "
@@ -98,29 +99,34 @@ def inversion_table(runs, corners=CORNERS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mixdac.accuracy",
-                                     description="Tabulate the convergence and inversion runs of mix25.")
+                                     description="Tabulate the convergence or the tone inversions of mix25.")
+    parser.add_argument("table", choices=["convergence", "inversion"])
     parser.add_argument("folder", help="the --out folder of the signoff sim of benches/accuracy.toml")
+    parser.add_argument("--base", default=BASE, help="the inversions' reference bench (default mix25)")
     args = parser.parse_args(argv)
-    benches = [bench for bench, _ in SETTINGS] + list(INVERSIONS)
+    labels = dict(SETTINGS)
     try:
-        runs = collect(args.folder, benches)
-        convergence = convergence_table(runs)
-        inversion, worst = inversion_table(runs)
-        choice = cheapest(runs)
+        if args.table == "convergence":
+            runs = collect(args.folder, [bench for bench, _ in SETTINGS])
+            lines = convergence_table(runs)
+            choice = cheapest(runs)
+        else:
+            runs = collect(args.folder, [args.base] + [f"{args.base}_invert{harmonic}" for harmonic in INVERTED])
+            lines, worst = inversion_table(runs, args.base)
     except RecordError as error:
         parser.exit(1, f"mixdac.accuracy: error: {error}\n")
-    labels = dict(SETTINGS)
-    print("Convergence of mix25 (minutes are the wall time of each run, several runs sharing the cores)")
-    print()
-    print("\n".join(convergence))
-    print()
-    print(f"cheapest setting within {TOLERANCE_DB:g} dB of the tightest at both corners: {labels[choice]}")
-    print()
-    print("Each harmonic tone inverted in turn, against mix25 at the same corner")
-    print()
-    print("\n".join(inversion))
-    print()
-    print(f"largest change of an inverted tone's own bin: {worst:.2f} dB")
+    if args.table == "convergence":
+        print("Convergence of mix25 (minutes are the wall time of each run, several runs sharing the cores)")
+        print()
+        print("\n".join(lines))
+        print()
+        print(f"cheapest setting within {TOLERANCE_DB:g} dB of the tightest at both corners: {labels[choice]}")
+    else:
+        print(f"Each harmonic tone inverted in turn, against {args.base} at the same corner")
+        print()
+        print("\n".join(lines))
+        print()
+        print(f"largest change of an inverted tone's own bin: {worst:.2f} dB")
     return 0
 
 

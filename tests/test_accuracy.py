@@ -55,7 +55,7 @@ def test_inversion_reads_the_own_bin(tmp_path):
                ("mix25_invert5", "tt"): (45.0, 46.6, 10), ("mix25_invert5", "ss_hot"): (40.0, 42.1, 10)}
     fill(tmp_path, figures)
     runs = accuracy.collect(tmp_path, ["mix25", "mix25_invert3", "mix25_invert5"])
-    lines, worst = accuracy.inversion_table(runs)
+    lines, worst = accuracy.inversion_table(runs, "mix25")
     assert worst == pytest.approx(0.4, abs=1e-9)
     assert "| 3 LO | tt | 44.20 | 49.00 | +0.20 | +2.00 | +0.20 |" in lines
     assert "| 5 LO | tt | 45.00 | 46.60 | +1.00 | -0.40 | -0.40 |" in lines
@@ -79,7 +79,19 @@ def test_bad_run_fails(tmp_path, fault):
         accuracy.read_run(folder)
 
 
-def test_command_fails_on_a_missing_run(tmp_path, capsys):
+@pytest.mark.parametrize("table", ["convergence", "inversion"])
+def test_command_fails_on_a_missing_run(tmp_path, capsys, table):
+    write_run(tmp_path, "mix25", "tt", 44.0, 47.0)
     with pytest.raises(SystemExit) as stop:
-        accuracy.main([str(tmp_path)])
+        accuracy.main([table, str(tmp_path)])
     assert stop.value.code == 1 and "missing" in capsys.readouterr().err
+
+
+def test_inversion_against_another_base(tmp_path, capsys):
+    base = "mix25_reltol_2p5e-4"
+    for bench, hr3, hr5 in ((base, 44.1, 47.2), (f"{base}_invert3", 44.2, 47.0), (f"{base}_invert5", 44.0, 47.4)):
+        for corner in accuracy.CORNERS:
+            write_run(tmp_path, bench, corner, hr3, hr5)
+    assert accuracy.main(["inversion", str(tmp_path), "--base", base]) == 0
+    out = capsys.readouterr().out
+    assert f"against {base}" in out and "largest change of an inverted tone's own bin: 0.20 dB" in out
