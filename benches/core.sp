@@ -1,5 +1,4 @@
 core: effective conversion waveform of the core at a 25 mhz lo
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/slice.spice
 .include ../circuits/commutator.spice
 .include ../circuits/driver.spice

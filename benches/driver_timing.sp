@@ -1,5 +1,4 @@
 driver_timing: unit and sign edges against the clock pin
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/slice.spice
 .include ../circuits/commutator.spice
 .include ../circuits/driver.spice

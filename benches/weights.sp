@@ -1,5 +1,4 @@
 weights: conversion transconductance of the core at codes 5 and 12 into the baseband stage
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/slice.spice
 .include ../circuits/commutator.spice
 .include ../circuits/driver.spice
