@@ -57,14 +57,15 @@ def collect(root, benches, corners=CORNERS):
 
 
 def cheapest(runs, settings=SETTINGS, corners=CORNERS, tolerance=TOLERANCE_DB):
-    """The cheapest setting whose HR3 and HR5 lie within tolerance of the tightest one at every corner."""
+    """The setting with the fewest time points whose HR3 and HR5 lie within tolerance of the tightest one at
+    every corner. Time points measure the cost, because the wall minutes follow whatever else shared the cores."""
     reference = settings[-1][0]
     fitting = []
     for bench, _ in settings:
         errors = [abs(runs[bench, corner][name] - runs[reference, corner][name])
                   for corner in corners for name in ("hr3_db", "hr5_db")]
         if max(errors) <= tolerance:
-            fitting.append((sum(runs[bench, corner]["minutes"] for corner in corners), bench))
+            fitting.append((sum(runs[bench, corner]["points"] for corner in corners), bench))
     return min(fitting)[1]
 
 
@@ -120,7 +121,7 @@ def main(argv=None):
         print()
         print("\n".join(lines))
         print()
-        print(f"cheapest setting within {TOLERANCE_DB:g} dB of the tightest at both corners: {labels[choice]}")
+        print(f"fewest time points within {TOLERANCE_DB:g} dB of the tightest at both corners: {labels[choice]}")
     else:
         print(f"Each harmonic tone inverted in turn, against {args.base} at the same corner")
         print()

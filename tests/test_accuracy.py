@@ -19,18 +19,19 @@ def write_run(root, bench, corner, hr3, hr5, points=50000, minutes=10.0, gain=17
 
 
 def fill(root, figures):
-    for (bench, corner), (hr3, hr5, minutes) in figures.items():
-        write_run(root, bench, corner, hr3, hr5, minutes=minutes)
+    for (bench, corner), (hr3, hr5, points) in figures.items():
+        write_run(root, bench, corner, hr3, hr5, points=points, minutes=100000.0 / points)
 
 
 def settings_figures(loose, middle):
-    """The CI setting off the tightest by loose dB, the next one by middle dB; cost falls with looseness."""
+    """The CI setting off the tightest by loose dB, the next one by middle dB; time points fall with looseness."""
     tight = {"tt": (44.0, 47.0), "ss_hot": (40.0, 42.0)}
     offsets = {"mix25": loose, "mix25_reltol_5e-4": middle, "mix25_reltol_2p5e-4": 0.2,
                "mix25_xtrtol_3p5": 0.1, "mix25_reltol_1p25e-4": 0.0}
-    minutes = {"mix25": 10.0, "mix25_reltol_5e-4": 13.0, "mix25_reltol_2p5e-4": 16.0,
-               "mix25_xtrtol_3p5": 14.0, "mix25_reltol_1p25e-4": 20.0}
-    return {(bench, corner): (tight[corner][0] + offset, tight[corner][1] - offset, minutes[bench])
+    # wall minutes run the other way, as they can when the cores are shared
+    points = {"mix25": 100000, "mix25_reltol_5e-4": 130000, "mix25_reltol_2p5e-4": 160000,
+              "mix25_xtrtol_3p5": 140000, "mix25_reltol_1p25e-4": 200000}
+    return {(bench, corner): (tight[corner][0] + offset, tight[corner][1] - offset, points[bench])
             for bench, offset in offsets.items() for corner in accuracy.CORNERS}
 
 
@@ -50,9 +51,9 @@ def test_cheapest_setting_within_a_decibel(tmp_path, loose, middle, expected):
 
 
 def test_inversion_reads_the_own_bin(tmp_path):
-    figures = {("mix25", "tt"): (44.0, 47.0, 10), ("mix25", "ss_hot"): (40.0, 42.0, 10),
-               ("mix25_invert3", "tt"): (44.2, 49.0, 10), ("mix25_invert3", "ss_hot"): (39.9, 42.0, 10),
-               ("mix25_invert5", "tt"): (45.0, 46.6, 10), ("mix25_invert5", "ss_hot"): (40.0, 42.1, 10)}
+    figures = {("mix25", "tt"): (44.0, 47.0, 1000), ("mix25", "ss_hot"): (40.0, 42.0, 1000),
+               ("mix25_invert3", "tt"): (44.2, 49.0, 1000), ("mix25_invert3", "ss_hot"): (39.9, 42.0, 1000),
+               ("mix25_invert5", "tt"): (45.0, 46.6, 1000), ("mix25_invert5", "ss_hot"): (40.0, 42.1, 1000)}
     fill(tmp_path, figures)
     runs = accuracy.collect(tmp_path, ["mix25", "mix25_invert3", "mix25_invert5"])
     lines, worst = accuracy.inversion_table(runs, "mix25")
