@@ -255,6 +255,108 @@ Every figure is untrimmed. The following are known and listed in
   one row of 13 units; the drawn centre-out order keeps units 1 to N within
   half a pitch of the middle for every N.
 
+## Measurement of rejection
+
+Gain and rejection come from one run with three tones of 10 mV open circuit at
+LO + 750 kHz, 3 LO - 875 kHz and 5 LO - 500 kHz, read on bins 6, 7 and 4 of a
+coherent 8 us window after 0.5 us of settling. No product of two or three of
+the tones, through any LO component or sampled image up to the 15th harmonic,
+lands on one of the three bins. A shorter window cannot hold such a plan below
+1 MHz: on a 5.12 us window the second-order products reached the bins through
+the small even LO components, and inverting the third-harmonic tone moved HR5
+at tt by 1.4 dB.
+
+Each rejection figure is printed with its floor, the same plan through an
+ideal staircase (equal weights, no delays) of the same word and window, placed
+where the benches' sequencer puts its first code. At 25 MHz the floor is the
+staircase's own quantization (55.5 and 59.9 dB). At words whose sequence does
+not repeat within the window, the close-in spurs convert each tone onto the
+neighbouring bins, and the floor is 46.2 and 47.5 dB at 5 MHz. A figure is read
+as exact where its floor lies 20 dB past it, and elsewhere it stands for the
+range that the floor allows, since the two errors add with unknown phase. These
+spurs are the sequence's own, so a blocker next to one converts as a harmonic
+does. The table gives the largest line of the sequence within 1 MHz of LO,
+3 LO and 5 LO for the 64 words of the band-wide row, over a whole period of the
+accumulator with the zero-order hold (`make spurs`, written by
+`python3 -m mixdac.floor`).
+
+| Tuning word | f_LO (MHz) | near LO (dBc, kHz) | near 3 LO (dBc, kHz) | near 5 LO (dBc, kHz) |
+|---|---|---|---|---|
+| 1638 | 4.999 | -41.5 at +97.7 | -42.5 at +97.7 | -49.9 at -97.7 |
+| 1742 | 5.316 | -62.1 at +329.6 | -55.6 at +561.5 | -57.0 at -561.5 |
+| 1846 | 5.634 | -57.1 at +36.6 | -53.2 at -36.6 | -51.6 at +36.6 |
+| 1950 | 5.951 | -54.7 at +244.1 | -56.6 at -244.1 | -61.1 at +732.4 |
+| 2054 | 6.268 | -47.1 at -585.9 | -43.8 at -585.9 | -45.9 at +585.9 |
+| 2158 | 6.586 | -56.9 at -378.4 | -67.0 at +647.0 | -57.9 at +378.4 |
+| 2262 | 6.903 | -47.0 at -378.4 | -50.3 at +378.4 | -42.4 at -378.4 |
+| 2366 | 7.220 | -56.7 at -769.0 | -60.4 at +769.0 | -59.6 at +769.0 |
+| 2470 | 7.538 | -57.6 at -988.8 | -53.7 at -988.8 | -55.7 at -988.8 |
+| 2574 | 7.855 | -62.6 at +537.1 | -62.1 at +695.8 | -60.7 at +695.8 |
+| 2678 | 8.173 | -57.0 at +915.5 | -52.8 at -915.5 | -53.9 at -915.5 |
+| 2782 | 8.490 | -52.9 at -122.1 | -53.8 at -122.1 | -66.6 at -122.1 |
+| 2886 | 8.807 | -58.0 at +744.6 | -56.4 at -354.0 | -68.1 at +781.2 |
+| 2990 | 9.125 | -49.6 at -744.6 | -49.1 at -744.6 | -49.1 at -744.6 |
+| 3094 | 9.442 | -57.6 at +866.7 | -53.8 at +866.7 | -56.0 at +866.7 |
+| 3198 | 9.760 | -46.8 at -280.8 | -41.7 at -280.8 | -43.2 at -280.8 |
+| 3303 | 10.080 | -54.5 at -970.5 | -53.1 at -970.5 | -63.2 at +341.8 |
+| 3407 | 10.397 | -55.8 at -665.3 | -60.4 at -524.9 | -60.2 at +665.3 |
+| 3511 | 10.715 | -47.0 at +24.4 | -42.4 at -24.4 | -51.2 at +24.4 |
+| 3615 | 11.032 | -54.9 at -732.4 | -55.2 at -732.4 | -60.4 at -732.4 |
+| 3719 | 11.349 | -60.2 at -824.0 | -60.6 at -824.0 | -60.6 at -689.7 |
+| 3823 | 11.667 | -49.0 at +24.4 | -58.4 at +24.4 | -55.8 at -24.4 |
+| 3927 | 11.984 | -50.6 at +787.4 | -42.4 at -787.4 | -52.1 at -787.4 |
+| 4031 | 12.302 | -54.2 at +787.4 | -58.7 at -787.4 | -58.7 at +787.4 |
+| 4135 | 12.619 | -60.5 at +457.8 | -59.6 at -939.9 | -57.5 at -482.2 |
+| 4239 | 12.936 | -56.5 at -811.8 | -55.2 at +811.8 | -56.4 at -811.8 |
+| 4343 | 13.254 | -54.7 at +128.2 | -57.4 at +256.3 | -48.9 at -128.2 |
+| 4447 | 13.571 | -62.6 at +73.2 | -62.8 at +73.2 | -66.3 at +73.2 |
+| 4551 | 13.889 | -49.1 at +24.4 | -46.7 at +24.4 | -44.1 at -24.4 |
+| 4655 | 14.206 | -63.3 at +628.7 | -60.4 at -488.3 | -65.0 at +488.3 |
+| 4759 | 14.523 | -57.4 at +891.1 | -49.6 at -891.1 | -53.5 at -891.1 |
+| 4863 | 14.841 | -59.8 at -616.5 | -61.4 at -164.8 | -57.9 at +781.2 |
+| 4967 | 15.158 | -43.2 at -433.3 | -46.8 at +433.3 | -51.2 at +433.3 |
+| 5071 | 15.475 | -54.7 at +122.1 | -57.2 at -122.1 | -63.0 at +366.2 |
+| 5175 | 15.793 | -42.4 at +256.3 | -42.2 at +256.3 | -49.0 at +256.3 |
+| 5279 | 16.110 | -62.1 at +317.4 | -58.2 at +848.4 | -57.6 at -848.4 |
+| 5383 | 16.428 | -62.6 at +268.6 | -63.1 at +268.6 | -65.6 at -762.9 |
+| 5487 | 16.745 | -62.2 at +939.9 | -52.3 at +939.9 | -51.1 at +939.9 |
+| 5591 | 17.062 | -46.8 at +885.0 | -42.3 at +885.0 | -45.1 at +885.0 |
+| 5695 | 17.380 | -50.9 at -531.0 | -50.9 at +531.0 | -62.1 at -531.0 |
+| 5799 | 17.697 | -58.1 at -891.1 | -55.7 at -445.6 | -62.5 at -811.8 |
+| 5903 | 18.015 | -60.5 at -775.1 | -58.9 at -677.5 | -61.3 at -775.1 |
+| 6007 | 18.332 | -49.0 at -170.9 | -59.0 at -170.9 | -57.7 at +170.9 |
+| 6111 | 18.649 | -51.7 at +616.5 | -50.1 at +616.5 | -61.3 at +616.5 |
+| 6215 | 18.967 | -54.6 at -134.3 | -52.7 at +134.3 | -52.4 at +134.3 |
+| 6319 | 19.284 | -62.6 at +463.9 | -63.4 at +463.9 | -66.3 at -689.7 |
+| 6423 | 19.601 | -58.2 at -653.1 | -58.2 at +653.1 | -61.2 at -653.1 |
+| 6527 | 19.919 | -59.6 at -872.8 | -55.8 at +811.8 | -55.2 at -811.8 |
+| 6632 | 20.239 | -54.7 at -195.3 | -57.7 at +195.3 | -64.6 at -585.9 |
+| 6736 | 20.557 | -52.9 at +878.9 | -57.3 at +878.9 | -64.6 at +488.3 |
+| 6840 | 20.874 | -62.1 at +927.7 | -56.8 at -927.7 | -63.3 at +927.7 |
+| 6944 | 21.191 | -57.1 at +195.3 | -64.9 at +585.9 | -64.1 at +976.6 |
+| 7048 | 21.509 | -55.5 at -634.8 | -64.3 at -341.8 | -64.2 at -976.6 |
+| 7152 | 21.826 | -53.5 at -878.9 | -59.0 at -878.9 | -59.2 at +878.9 |
+| 7256 | 22.144 | -62.6 at -195.3 | -63.7 at -195.3 | -66.5 at -830.1 |
+| 7360 | 22.461 | -57.5 at +390.6 | -63.0 at -781.2 | -58.9 at +781.2 |
+| 7464 | 22.778 | -62.1 at -195.3 | -64.7 at -195.3 | -68.4 at +195.3 |
+| 7568 | 23.096 | -42.1 at +976.6 | -45.3 at +488.3 | -52.3 at +976.6 |
+| 7672 | 23.413 | -52.6 at +830.1 | -67.3 at -195.3 | -58.9 at -830.1 |
+| 7776 | 23.730 | -51.6 at +195.3 | -50.7 at +195.3 | -58.3 at +390.6 |
+| 7880 | 24.048 | -50.0 at -439.5 | -49.1 at -439.5 | -66.2 at -878.9 |
+| 7984 | 24.365 | -52.7 at -976.6 | -51.8 at +976.6 | -53.4 at +976.6 |
+| 8088 | 24.683 | -60.5 at +293.0 | -59.8 at -293.0 | -66.7 at -293.0 |
+| 8192 | 25.000 | none | none | none |
+
+The solver's own error was measured with mix25 at tt and ss_hot at reltol
+1e-3 (CI's setting), 5e-4, 2.5e-4 and 1.25e-4 and with xtrtol halved
+(`make accuracy`, `runs/accuracy.txt`). CI's setting reads within 0.53 dB of
+the tightest for every HR figure, with the fewest time points, and the figures
+scatter by up to 1.0 dB between settings at tt and 0.3 dB at ss_hot. The
+rejection figures below are therefore good to about 0.5 dB at tt and 0.3 dB at
+ss_hot, besides the range that each floor allows. In the release review's runs
+on 277c516, resampling the record with a cubic spline in place of linear
+interpolation changed no figure, so the scatter is the integration's.
+
 ## Verification
 
 The figures come from `signoff run` on `signoff/channel.toml` (kind models, the
