@@ -33,7 +33,7 @@ import sys
 
 import numpy as np
 
-from mixdac.post import RecordError, check_log, read_log, read_record, report
+from mixdac.post import RecordError, bench_main, check_log, read_log, read_record
 from mixdac.sequence import PHASE_BITS
 
 CLOCK = 200e6
@@ -193,12 +193,7 @@ def run(bench_name, directory):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in WORDS:
-        print(f"usage: python3 -m mixdac.leakage {{{'|'.join(sorted(WORDS))}}}", file=sys.stderr)
-        return 2
-    bench_name = argv[0]
-    return report(f"mixdac.leakage {bench_name}", lambda directory: run(bench_name, directory), ".4f")
+    return bench_main("mixdac.leakage", sorted(WORDS), run, argv)
 
 
 if __name__ == "__main__":

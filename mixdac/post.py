@@ -232,14 +232,18 @@ def report(program, compute, style=".6g"):
     return 0
 
 
-def main(argv=None):
+def bench_main(program, choices, compute, argv=None):
+    """Command line of a post script that takes one bench name: print its figures, or a usage line."""
     argv = sys.argv[1:] if argv is None else argv
-    choices = sorted(BENCHES) + ["oplog"]
     if len(argv) != 1 or argv[0] not in choices:
-        print(f"usage: python3 -m mixdac.post {{{'|'.join(choices)}}}", file=sys.stderr)
+        print(f"usage: python3 -m {program} {{{'|'.join(choices)}}}", file=sys.stderr)
         return 2
     bench_name = argv[0]
-    return report(f"mixdac.post {bench_name}", lambda directory: run(bench_name, directory), ".4f")
+    return report(f"{program} {bench_name}", lambda directory: compute(bench_name, directory), ".4f")
+
+
+def main(argv=None):
+    return bench_main("mixdac.post", sorted(BENCHES) + ["oplog"], run, argv)
 
 
 if __name__ == "__main__":

@@ -39,6 +39,10 @@ the end of its ramp.
                               └─────────────────────────────────────────────────┘
 ```
 
+## Results
+
+@@RESULTS@@
+
 The sequencer (`rtl/sequencer.sv`) accumulates the tuning word into a 16-bit
 phase, f_LO = ftw x 200 MHz / 65536, split into two 8-bit halves with a
 registered carry. The phase starts at a sixteenth of a turn after reset and on
@@ -73,91 +77,6 @@ so `layout/fingers.py` puts each device's fingers back together (`make
 extracted`), and the configurations simulate that netlist. signoff checks that
 it matches the schematic and holds Magic's capacitance.
 
-## Results
-
-The datasheet (`doc/datasheet.md`) gives every row with its conditions, the
-noise estimate, the sequencer's timing, area and power, and the curves. All
-figures here come from one clean-clone run of `.ci/run` on commit 948e327,
-which ran `signoff run` on `signoff/channel.toml` and on `signoff/core.toml`;
-both ended SIGNOFF PASS. Every channel bench that holds the core simulates it
-from its extracted layout (C-only, fingers merged), the other blocks from their
-schematics with junction areas, and the sequencer's RTL in Icarus through
-d_cosim. The worst value over the row's corners is given, with the range.
-
-| Row | Limit | Worst | At | Range |
-|---|---|---|---|---|
-| HR3, 25 MHz LO | at least 34 dB | 39.4 dB | ss_hot | 39.4 to 44.7 |
-| HR5, 25 MHz LO | at least 34 dB | 40.7 dB | ss_cold | 40.7 to 50.4 |
-| HR3, mismatch, 8 samples at tt | at least 30 dB | 43.1 dB | sample 6 | 43.1 to 44.7 |
-| HR5, mismatch, 8 samples at tt | at least 30 dB | 45.8 dB | sample 6 | 45.8 to 47.1 |
-| Conversion gain, 25 MHz LO | 12 to 24 dB | 15.3 dB | ss_cold | 15.3 to 19.6 |
-| Analog power, 25 MHz LO | at most 12 mW | 4.66 mW | tt | |
-| Conversion gain, 13.56 MHz channel, tt | 12 to 24 dB | 17.8 dB | tt | |
-| Conversion gain, 13.56 MHz channel | 12 to 24 dB | 15.5 dB | ss_cold | 15.5 to 19.8 |
-| OTA differential phase margin | at least 55 deg | 72.1 deg | ff_cold | 72.1 to 77.2 |
-| CMFB phase margin | at least 45 deg | 90.0 deg | ff_cold | 90.0 to 95.0 |
-| Start-up to within 10 mV | at most 100 us | 0.88 us | ss_cold | 0.57 to 0.88 |
-| HR3 or HR5 over 64 words, 5 to 25 MHz (model, tt) | at least 28 dB | 33.5 dB | 5.0 MHz | |
-| Model gain less transistor gain, 25 MHz LO | within 1 dB | +0.09 dB | ff_cold | +0.02 to +0.09 |
-| Sequencer testbench failures | 0 | 0 | | 8369 cycles compared |
-| Outputs unknown after reset (Icarus) | 0 | 0 | | |
-| Sequencer clock period | at most 5 ns | 5 ns | | |
-| Sequencer setup slack, 3 corners, 5 % derate | at least 0 | 0.154 ns | ss_n40C_1v60 | |
-| Sequencer hold slack, 3 corners, 5 % derate | at least 0 | 0.208 ns | ff_n40C_1v95 | |
-| Sequencer routing violations | 0 | 0 | | |
-| Sequencer power, default activity (stretch) | | 1.64 mW | tt_025C_1v80 | |
-| DSB noise figure, 25 MHz, estimate from .noise (stretch) | at most 10 dB | 9.75 dB | tt | |
-| HR3, 5 MHz LO (project row) | at least 28 dB | 29.8 dB | ff_cold | |
-| HR5, 5 MHz LO (project row) | at least 28 dB | 34.3 dB | ff_cold | |
-| Gate attenuation step, code 12 over 5 (project row) | within 0.4 % | 0.31 % | ff_cold | 0.20 to 0.31 % |
-| Weight compression G(12)/12 over G(5)/5 (project row) | at least 0.979 | 0.992 | ss_hot | 0.992 to 0.996 |
-| Unit pulse error (project row) | within 20 ps | 9.2 ps | ss_cold | -1.2 to 9.2 |
-| Unit and sign edge spread (project row) | at most 40 ps | 13.8 ps | ss_hot | 6.6 to 13.8 |
-| Commutator gap, rising and falling sign (project rows) | within 40 ps | 28.8 ps | ss_cold | 0.6 to 28.8 |
-| Last-stage ramp (project row) | at most 60 ps | 53.2 ps | ss_hot | 27.9 to 53.2 |
-| OTA tail Vds - Vdsat (project row) | at least 100 mV | 158 mV | ss_cold | 158 to 502 |
-| x - vcm, corners (project row) | within 100 mV | 12.2 mV | ss_cold | -6.8 to 12.2 |
-| x - vcm, mismatch (project row) | within 100 mV | -24.4 mV | tt sample 2 | -24.4 to -0.7 |
-| R_bias share of front-end noise at 25 MHz (project row) | at most 0.01 | 0.0055 | tt | |
-
-The weight compression row reads the weights bench, which the run of 948e327
-did not hold. Its figure comes from `signoff sim` of that bench at the four
-locked corners on commit e9e2333.
-
-The core's own row, in `signoff/core.toml` at tt, ss_hot and ff_cold, is the
-worse of HR3 and HR5 of the core's conversion waveform at a 25 MHz LO: 41.4 dB
-at ss_hot (41.4 to 50.9, at least 34). DRC is clean in KLayout and Magic, LVS
-matches, and all four planted faults were caught: an x via left out of one unit
-(LVS), the CMFB inputs swapped (cmfb_pm), the slices' NMOS drawn and netlisted
-at 0.15 um (hr_band_model, the model's rejection at the low end of the band),
-and the carry reaching the accumulator's high half a cycle late
-(sequencer_failures).
-
-| Bench | Runs | Time of one run | In all |
-|---|---|---|---|
-| mix25 | 4 corners and 8 mismatch samples | 11.2 to 15.7 min | 158 min |
-| mix13 | 4 | 5.6 to 8.1 min | 26 min |
-| startup | 4 | 5.6 to 6.3 min | 23 min |
-| agreement | 4 | 4.4 to 6.0 min | 20 min |
-| mix5 | 1 | 16.6 min | 17 min |
-| flow | 1 | 6.1 min | 6 min |
-| lo_sweep | 1 | 2.1 min | 2 min |
-| noise, driver timing, stability, sequencer | 14 | under 0.7 min | 2 min |
-
-The times are the wall times of each run in that CI run, with 8 running at once
-on 8 cores. `.ci/run` printed 255.5 CPU minutes for the channel's configuration
-and 4.9 for the core's, 260.4 in all, and took 49 minutes. A second clean-clone
-run, of 09beacd (the datasheet, its curves and these notes on top), gave the
-same figures in every row, both verdicts SIGNOFF PASS, and printed 263.2 CPU
-minutes in 46 minutes. A third, of 9b5b824 (the supply and reset lines of the
-mixing benches moved into one include), gave the same figures again, both
-verdicts SIGNOFF PASS, and printed 258.2 CPU minutes in 48 minutes. That is over the 200
-core-minutes that fit two cores, and the row stays on the pending list with the
-levers tried (see the design notes).
-
-Rows not met, and parts of the specification not built yet, are listed in
-`signoff/pending`, which CI prints.
-
 ## Setting up and running
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and
@@ -182,17 +101,19 @@ with the CPU minutes of each):
 `.ci/run` installs the Python packages and the `time` program, and runs
 `make test`.
 
-Runs made by hand outside CI, each recorded in `runs/`:
+Runs made outside CI, each recorded in `runs/`:
 
 | Target | Runs |
 |---|---|
+| `make accuracy` | mix25 at tt and ss_hot at tighter solver tolerances, and with each harmonic tone inverted in turn, at CI's tolerance and at reltol 2.5e-4 |
+| `make spurs` | the sequence's largest close-in lines near LO, 3 LO and 5 LO over the 64 words of the band-wide row |
+| `make leakage` | the LO leakage at the rf pin into a quiet 50 ohm source, 1st to 5th harmonic, at the 6.78 and 13.56 MHz channels and at 25 MHz, at tt |
+| `make iref-late` | the start-up bench with iref arriving 2 us after the supply ramp, at ss_cold and ff_cold |
 | `make crossed` | stability, driver timing and core benches at sf, fs, ff at 125 C and 1.62 V, ss at -40 C with res and cap low, ff at -40 C with res and cap high, and mix13 at the second of those |
 | `make stagger` | mix25 at tt with the code lines spread over 1 ns and rising changes 150 ps late |
 | `make tone-level` | mix25 at tt and ss_hot with tones of 20 mV |
-| `make mix5` | three tones at a 5 MHz LO at ff_cold |
+| `make mix5` | mix5 (transistors and model) at ff_cold |
 | `make retune` | the 13.56 MHz channel at tt after a retune from 25 MHz without reset, beside mix13 |
-| `make leakage` | the LO leakage at the rf pin into a quiet 50 ohm source, 1st to 5th harmonic, at the 6.78 and 13.56 MHz channels and at 25 MHz, at tt |
-| `make iref-late` | the start-up bench with iref arriving 2 us after the supply ramp, at ss_cold and ff_cold |
 | `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | mix25 at ss_hot with the mismatch samples, a run that no row holds |
 | `make lo-sweep` | lo_sweep at tt, its curve copied to `runs/lo_sweep_tt.csv` |
 | `make plots` | the datasheet's curves in `doc/`, from the last `signoff run` of the channel and `runs/lo_sweep_tt.csv` |
@@ -217,11 +138,11 @@ Runs made by hand outside CI, each recorded in `runs/`:
 | rtl/sequencer.sv | the sequencer: phase accumulator, quarter-wave table, thermometer decoder |
 | flow/ | the sequencer through the stock OpenROAD flow (config, SDC, OpenSTA script, `run.sh`) |
 | model/ | the real-number model of the channel and its testbench |
-| benches/ | ngspice decks run by signoff, their shared fixture, the sequencer's testbenches, and `extra.toml` for the runs made by hand |
-| mixdac/ | sequencer reference, code tables and vectors, error budget, post scripts, the model's and the flow's commands, datasheet curves |
+| benches/ | ngspice decks run by signoff, their shared fixture, the sequencer's testbenches, and `extra.toml` and `accuracy.toml` for the runs made outside CI |
+| mixdac/ | sequencer reference, code tables and vectors, error budget, post scripts and their readers (tone levels, floors and spurs, weights, leakage, accuracy tables), the model's and the flow's commands, datasheet curves |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, pictures |
-| runs/ | recorded output of the runs made by hand |
+| runs/ | recorded output of the runs made outside CI |
 | tests/ | pytest tests; tests/cases holds inputs written here, tests/faults the planted faults |
 
 ## Ports of the channel
