@@ -15,7 +15,7 @@ from mixdac.post import BENCHES, RecordError, read_record, resample  # noqa: E40
 
 CORNERS = ("ss_cold", "ss_hot", "tt", "ff_cold")
 GAIN_ROWS = (("gain_25m", "25 MHz LO"), ("mix", "13.56 MHz channel"))
-SWEEP_COLUMNS = ("ftw", "f_lo_mhz", "hr3_db", "hr5_db", "gain_db")
+SWEEP_COLUMNS = ("ftw", "f_lo_mhz", "hr3_db", "hr5_db", "gain_db", "hr3_floor_db", "hr5_floor_db")
 SIZE = (5.0, 3.2)
 
 
@@ -79,6 +79,8 @@ def plot_sweep(data, path, limit=28):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.plot(data["f_lo_mhz"], data["hr3_db"], marker=".", label="HR3")
     axes.plot(data["f_lo_mhz"], data["hr5_db"], marker=".", label="HR5")
+    axes.plot(data["f_lo_mhz"], np.minimum(data["hr3_floor_db"], data["hr5_floor_db"]), color="0.6",
+              linestyle=":", label="floor of the plan")
     axes.axhline(limit, color="k", linestyle="--", linewidth=1, label=f"limit {limit} dB")
     axes.set_xlabel("LO frequency (MHz)")
     axes.set_ylabel("rejection (dB)")

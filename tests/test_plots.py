@@ -66,8 +66,8 @@ def test_corner_gains_bad_input(tmp_path, damage):
 
 
 def write_sweep(path, frequencies):
-    lines = ["ftw,f_lo_mhz,hr3_db,hr5_db,gain_db"]
-    lines += [f"{round(f * 65536 / 200)},{f},40,45,17" for f in frequencies]
+    lines = ["ftw,f_lo_mhz,hr3_db,hr5_db,gain_db,hr3_floor_db,hr5_floor_db"]
+    lines += [f"{round(f * 65536 / 200)},{f},40,45,17,50,52" for f in frequencies]
     path.write_text("\n".join(lines) + "\n")
 
 

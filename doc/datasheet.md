@@ -232,28 +232,25 @@ schematic in netgen.
 Every figure is untrimmed. The following are known and listed in
 `signoff/pending`, which CI prints.
 
-- The third-harmonic rejection at a 5 MHz LO at ff_cold is 29.8 dB, above the
-  28 dB of the band but under the 31 dB margin that the design aims for.
-- The real-number model reads HR5 at a 25 MHz LO higher than the transistors
-  (50.4 against 46.0 dB at tt). It leaves out the capacitance at x, the OTA's
-  output impedance at the LO harmonics and the commutator gap beyond its
-  charge-equivalent sign edge, the likely causes. Its gain agrees with the
-  transistors within 0.1 dB at every corner.
-- The commutator switches measure 17 ohm at ff_cold, 88 ohm at ss_cold and
-  169 ohm at ss_hot, above the plan's 12 and 50 ohm. The weight compression is
-  largest at ss_hot (G(12)/12 over G(5)/5 of 0.980).
+- HR3 at a 5 MHz LO at ff_cold is @@HR3_5M@@, above the 28 dB of the band but
+  under the 34 dB that the design aims for at the band edge.
+- The real-number model agrees with the transistors on gain at every corner and
+  on HR3 and HR5 at a 5 MHz LO at ff_cold, but reads HR5 at a 25 MHz LO higher
+  than the transistors at tt (51.1 against 47.1 dB). Its parameter benches
+  still hold g and the baseband inputs at ideal sources.
 - R_bias is 5.8 % of the front end's noise at the 6.78 MHz channel, against
   0.5 % at 25 MHz.
-- With the code lines staggered by up to 1 ns and their rising changes 150 ps
-  late, HR5 at tt fell by 2.5 dB, and with tones of 20 mV HR5 at ss_hot rose by
-  1.2 dB (runs of the code table, before the RTL joined the benches).
+- With the channel running and no signal, the LO's second harmonic reaches the
+  rf pin at -70.1, -64.2 and -60.6 dBm at the 6.78 MHz, 13.56 MHz and 25 MHz
+  words, and the fourth at -78.4 and -73.2 dBm at the two ISM words
+  (`runs/leakage_tt.txt`). A second channel on the same pin will need -80 dBm.
+- The staggered code lines and the 20 mV tones moved HR5 beyond the design
+  review's cases in runs with the evenly spaced tone plan, whose own products
+  were on the rejection bins; neither has been run with the present plan.
 - rst_n and ftw are timed as outputs of a register on the sequencer's clock. A
   reset released asynchronously needs a synchroniser ahead of the sequencer.
-- The whole sign-off run cost 260.4 CPU minutes in the run named above, over
+- The whole sign-off run cost @@CPU@@ CPU minutes in the run named above, over
   the 200 that fit CI's 120 minutes on two cores.
-- The layout's centroid rule for units 1 to 5, 6 to 12 and 13 cannot hold in
-  one row of 13 units; the drawn centre-out order keeps units 1 to N within
-  half a pitch of the middle for every N.
 
 ## Measurement of rejection
 
@@ -364,9 +361,8 @@ locked limits) and `signoff/core.toml` (kind analog, the drawn core) in the
 clean-clone CI run named above. Every channel bench simulates the core from its
 extracted layout (C-only, fingers merged) and the other blocks from their
 schematics with junction areas and estimated wire loads, with the sequencer's
-RTL in Icarus through ngspice's d_cosim. Gain and rejection use tones of 10 mV
-open circuit at LO + 937.5 kHz, 3 LO + 625 kHz and 5 LO + 312.5 kHz, read from
-a coherent record of 3.2 us after 0.5 us of settling.
+RTL in Icarus through ngspice's d_cosim. Gain and rejection use the three-tone
+plan of the section above.
 
 The curves are drawn by `python3 -m mixdac.plots` from that run's signoff
 values, its mix25 record at tt and the lo_sweep curve recorded in
