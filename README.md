@@ -41,7 +41,92 @@ the end of its ramp.
 
 ## Results
 
-@@RESULTS@@
+All figures come from one clean-clone run of `.ci/run` on commit ad83904,
+which ran `signoff run` on `signoff/channel.toml` and on `signoff/core.toml`;
+both ended SIGNOFF PASS. The source column says what was simulated: the
+extracted core (every channel bench holds the drawn core from its extracted
+layout, C-only with its fingers merged, the other blocks from their schematics
+with junction areas, and the sequencer's RTL in Icarus through d_cosim), the
+schematic, or the model. The worst value over the row's corners is given, with
+the range. The datasheet (`doc/datasheet.md`) has every row with its
+conditions, the noise estimate, the sequencer's timing, area, power and curves.
+
+Each rejection figure is printed with the floor of its tone plan, an ideal
+staircase of the same word through the same plan and window. The last column
+gives the range of rejection that the floor allows, since the two errors add
+with unknown phase, and the solver's own scatter of 0.5 dB at tt and 0.3 dB at
+ss_hot (`runs/accuracy.txt`) comes on top. A figure whose floor lies 20 dB past
+it is exact.
+
+| Row | Limit | Worst | At | Range | Source | Floor allows |
+|---|---|---|---|---|---|---|
+| HR3, 25 MHz LO | at least 34 dB | 42.7 dB | ss_hot | 42.7 to 45.5 | extracted core | 40.9 to 45.0 dB (floor 55.5) |
+| HR5, 25 MHz LO | at least 34 dB | 44.5 dB | ss_hot | 44.5 to 49.3 | extracted core | 43.1 to 46.1 dB (floor 59.9) |
+| HR3, mismatch, 8 samples at tt | at least 30 dB | 43.2 dB | sample 6 | 43.2 to 47.4 | extracted core | 41.3 to 45.7 dB |
+| HR5, mismatch, 8 samples at tt | at least 30 dB | 47.4 dB | sample 6 | 47.4 to 50.8 | extracted core | 45.5 to 49.7 dB |
+| Conversion gain, 25 MHz LO | 12 to 24 dB | 15.4 dB | ss_cold | 15.4 to 19.7 | extracted core | |
+| Analog power, 25 MHz LO | at most 12 mW | 4.70 mW | tt | | extracted core | |
+| Conversion gain, 13.56 MHz channel, tt | 12 to 24 dB | 17.8 dB | tt | | extracted core | |
+| Conversion gain, 13.56 MHz channel | 12 to 24 dB | 15.6 dB | ss_cold | 15.6 to 19.8 | extracted core | |
+| OTA differential phase margin | at least 55 deg | 71.3 deg | ff_cold | 71.3 to 76.8 | extracted core | |
+| CMFB phase margin | at least 45 deg | 89.9 deg | ff_cold | 89.9 to 95.0 | extracted core | |
+| Start-up to within 10 mV | at most 100 us | 0.95 us | ss_cold | 0.65 to 0.95 | extracted core | |
+| HR3 or HR5 over 64 words, 5 to 25 MHz | at least 28 dB | 36.4 dB | 6.59 MHz | | model, tt | 30.7 dB and up (floor 37.1) |
+| Model gain less transistor gain, 13.56 MHz channel | within 1 dB | +0.08 dB | ff_cold | +0.04 to +0.08 | model against extracted core | |
+| Sequencer testbench failures | 0 | 0 | | 8369 cycles compared | RTL | |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | |
+| Sequencer clock period | at most 5 ns | 5 ns | | | routed block | |
+| Sequencer setup slack, 3 corners, 5 % derate | at least 0 | 0.154 ns | ss_n40C_1v60 | | routed block | |
+| Sequencer hold slack, 3 corners, 5 % derate | at least 0 | 0.208 ns | ff_n40C_1v95 | | routed block | |
+| Sequencer routing violations | 0 | 0 | | | routed block | |
+| Sequencer power, default activity (stretch) | | 1.64 mW | tt_025C_1v80 | | routed block | |
+| DSB noise figure, 25 MHz, estimate from .noise (stretch) | at most 10 dB | 9.72 dB | tt | | extracted core | |
+| HR3, 5 MHz LO (project row) | at least 28 dB | 32.2 dB | ff_cold | | extracted core | 30.7 to 34.2 dB (floor 46.2) |
+| HR5, 5 MHz LO (project row) | at least 28 dB | 41.4 dB | ff_cold | | extracted core | 37.9 to 47.3 dB (floor 47.5) |
+| Model less transistors, HR3 and HR5 at 5 MHz (project rows) | within 1.5 dB | +0.42, -0.20 dB | ff_cold | | model against extracted core | |
+| Switch on-resistance in place (project row) | at most 60 ohm | 50.8 ohm | ss_hot | 9.1 to 50.8 | extracted core | |
+| Weight compression G(12)/12 over G(5)/5 (project row) | at least 0.99 | 0.992 | ss_hot | 0.992 to 0.996 | extracted core | |
+| Gate attenuation step, code 12 over 5 (project row) | within 0.4 % | 0.31 % | ff_cold | 0.19 to 0.31 % | extracted core | |
+| Unit pulse error (project row) | within 20 ps | 7.0 ps | ss_cold | 1.4 to 7.0 | schematic | |
+| Unit and sign edge spread (project row) | at most 40 ps | 18.5 ps | ss_hot | 7.8 to 18.5 | schematic | |
+| Commutator gap, rising and falling sign (project rows) | within 40 ps | 27.9 ps | ss_cold | 1.5 to 27.9 | schematic | |
+| Last-stage ramp (project row) | at most 60 ps | 56.3 ps | ss_hot | 28.7 to 56.3 | schematic | |
+| OTA tail Vds - Vdsat (project row) | at least 100 mV | 158 mV | ss_cold | 158 to 503 | extracted core | |
+| x - vcm, corners (project row) | within 100 mV | 12.3 mV | ss_cold | -9.9 to 12.3 | extracted core | |
+| x - vcm, mismatch (project row) | within 100 mV | -16.7 mV | tt sample 1 | -16.7 to 0.5 | extracted core | |
+| R_bias share of front-end noise at 25 MHz (project row) | at most 0.01 | 0.0055 | tt | | extracted core | |
+
+The core's own row, in `signoff/core.toml` at tt, ss_hot and ff_cold, is the
+worse of HR3 and HR5 of the core's conversion waveform at a 25 MHz LO, on the
+extracted layout: 46.6 dB at ss_hot (46.6 to 51.9, at least 34). DRC is clean in KLayout and Magic, LVS matches, and all four
+planted faults were caught: an x via left out of one unit (LVS), the CMFB
+inputs swapped (cmfb_pm), the slices' NMOS drawn and netlisted at 0.15 um
+(hr_band_model, 26.7 dB against 36.4 dB clean in a run of its own on
+b3429cc), and the carry reaching the accumulator's high half a cycle late
+(sequencer_failures).
+
+| Bench | Runs | Time of one run | In all |
+|---|---|---|---|
+| mix25 | 4 corners and 8 mismatch samples | 17 to 27 min | 246 min |
+| mix13 (transistors and model) | 4 | 6 to 8 min | 26 min |
+| mix5 (transistors and model) | 1 | 21 min | 21 min |
+| startup | 4 | 3 to 5 min | 15 min |
+| weights | 4 | 2 min | 8 min |
+| flow | 1 | 5 min | 5 min |
+| lo_sweep | 1 | 2 min | 2 min |
+| noise, driver timing, stability, sequencer | 14 | under 1 min | 1 min |
+
+The times are wall times in that run, with 8 runs at once on 8 cores and other
+work on the machine. `.ci/run` printed 277.8 CPU minutes for the channel's
+configuration and 2.5 for the core's, 280.3 in all, and took 65 minutes. The
+mixing runs record 8.5 us each against 3.7 us before, because the tone plan
+needs an 8 us window (see the datasheet's Measurement of rejection); the
+agreement bench, whose own transistor run mix13 now carries, is gone. That is
+over the 200 core-minutes that fit two cores, and the row stays on the pending
+list with the levers tried (see the design notes).
+
+Rows not met, and parts of the specification not built yet, are listed in
+`signoff/pending`, which CI prints.
 
 The sequencer (`rtl/sequencer.sv`) accumulates the tuning word into a 16-bit
 phase, f_LO = ftw x 200 MHz / 65536, split into two 8-bit halves with a
