@@ -88,43 +88,47 @@ Every figure is the worst over the specification's corners (tt at 1.8 V and 27 C
 ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C, ff_cold at 1.98 V and
 -40 C, with resistors and capacitors at their matching extremes) or over the 8
 fixed-seed mismatch samples at tt, from the clean-clone CI run of commit
-948e327. The source column says what was simulated: the extracted core (the
+ad83904. The source column says what was simulated: the extracted core (the
 channel with the drawn core extracted from its layout and every other block
-from its schematic), the schematic, or the model.
+from its schematic), the schematic, or the model. Each rejection figure comes
+with the range that its plan's floor allows (see Measurement of rejection),
+and the solver's own scatter of 0.5 dB at tt and 0.3 dB at ss_hot comes on top.
 
 | Parameter | Conditions | Limit | Worst | At | Range | Source |
 |---|---|---|---|---|---|---|
-| Third-harmonic rejection | 25 MHz LO | at least 34 dB | 39.4 dB | ss_hot | 39.4 to 44.7 | extracted core |
-| Fifth-harmonic rejection | 25 MHz LO | at least 34 dB | 40.7 dB | ss_cold | 40.7 to 50.4 | extracted core |
-| Third-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 43.1 dB | sample 6 | 43.1 to 44.7 | extracted core |
-| Fifth-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 45.8 dB | sample 6 | 45.8 to 47.1 | extracted core |
-| Harmonic rejection over the band | worse of HR3 and HR5, 64 words from 5 to 25 MHz, tt | at least 28 dB | 33.5 dB | 5.0 MHz | | model |
-| Conversion gain | 25 MHz LO, 50 ohm source open-circuit voltage to bbp - bbn | 12 to 24 dB | 15.3 dB | ss_cold | 15.3 to 19.6 | extracted core |
-| Conversion gain | 13.56 MHz channel (ftw 4443) | 12 to 24 dB | 15.5 dB | ss_cold | 15.5 to 19.8 | extracted core |
+| Third-harmonic rejection | 25 MHz LO | at least 34 dB | 42.7 dB (floor allows 40.9 to 45.0) | ss_hot | 42.7 to 45.5 | extracted core |
+| Fifth-harmonic rejection | 25 MHz LO | at least 34 dB | 44.5 dB (floor allows 43.1 to 46.1) | ss_hot | 44.5 to 49.3 | extracted core |
+| Third-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 43.2 dB (41.3 to 45.7) | sample 6 | 43.2 to 47.4 | extracted core |
+| Fifth-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 47.4 dB (45.5 to 49.7) | sample 6 | 47.4 to 50.8 | extracted core |
+| Harmonic rejection over the band | worse of HR3 and HR5, 64 words from 5 to 25 MHz, tt | at least 28 dB | 36.4 dB (floor 37.1 allows 30.7 and up) | 6.59 MHz | | model |
+| Conversion gain | 25 MHz LO, 50 ohm source open-circuit voltage to bbp - bbn | 12 to 24 dB | 15.4 dB | ss_cold | 15.4 to 19.7 | extracted core |
+| Conversion gain | 13.56 MHz channel (ftw 4443) | 12 to 24 dB | 15.6 dB | ss_cold | 15.6 to 19.8 | extracted core |
 | Conversion gain | 13.56 MHz channel, tt | 12 to 24 dB | 17.8 dB | tt | | extracted core |
-| Model against transistors | conversion gain, 25 MHz LO | within 1 dB | +0.09 dB | ff_cold | +0.02 to +0.09 | model, extracted core |
-| Analog power | 25 MHz LO, tt, sequencer excluded | at most 12 mW | 4.66 mW | tt | | extracted core |
-| OTA differential phase margin | with feedback network and commutator load | at least 55 deg | 72.1 deg | ff_cold | 72.1 to 77.2 | extracted core |
-| CMFB phase margin | | at least 45 deg | 90.0 deg | ff_cold | 90.0 to 95.0 | extracted core |
-| Start-up | supply ramp to g and the output common mode within 10 mV, reset released at 1 us | at most 100 us | 0.88 us | ss_cold | 0.57 to 0.88 | extracted core |
-| DSB noise figure, estimate from .noise | 25 MHz LO, tt | at most 10 dB (stretch) | 9.75 dB | tt | | extracted core |
-| Third-harmonic rejection | 5 MHz LO (project row) | at least 28 dB | 29.8 dB | ff_cold | | extracted core |
-| Fifth-harmonic rejection | 5 MHz LO (project row) | at least 28 dB | 34.3 dB | ff_cold | | extracted core |
-| x - vcm | 25 MHz LO (project row) | within 100 mV | 12.2 mV | ss_cold | -6.8 to 12.2 | extracted core |
-| x - vcm, mismatch | 8 samples at tt (project row) | within 100 mV | -24.4 mV | sample 2 | -24.4 to -0.7 | extracted core |
-| Gate attenuation step | k_in at code 12 over code 5 (project row) | within 0.4 % | 0.31 % | ff_cold | 0.20 to 0.31 % | extracted core |
-| Weight compression | G(12)/12 over G(5)/5, ff_cold (project row) | at least 0.979 | 0.995 | ff_cold | | extracted core |
-| Unit pulse error | charge-equivalent, against the code period (project row) | within 20 ps | 9.2 ps | ss_cold | -1.2 to 9.2 | schematic |
-| Unit and sign edge spread | from the clock (project row) | at most 40 ps | 13.8 ps | ss_hot | 6.6 to 13.8 | schematic |
-| Commutator both-off time | sign rising and falling (project rows) | within 40 ps | 28.8 ps | ss_cold | 0.6 to 28.8 | schematic |
-| Last-stage ramp | 20 to 80 % (project row) | at most 60 ps | 53.2 ps | ss_hot | 27.9 to 53.2 | schematic |
-| OTA tail Vds - Vdsat | at vcm (project row) | at least 100 mV | 158 mV | ss_cold | 158 to 502 | extracted core |
+| Model against transistors | conversion gain, 13.56 MHz channel, one plan and one reader | within 1 dB | +0.08 dB | ff_cold | +0.04 to +0.08 | model, extracted core |
+| Model against transistors | HR3 and HR5, 5 MHz LO (project rows) | within 1.5 dB | +0.42, -0.20 dB | ff_cold | | model, extracted core |
+| Analog power | 25 MHz LO, tt, sequencer excluded | at most 12 mW | 4.70 mW | tt | | extracted core |
+| OTA differential phase margin | with feedback network and commutator load | at least 55 deg | 71.3 deg | ff_cold | 71.3 to 76.8 | extracted core |
+| CMFB phase margin | | at least 45 deg | 89.9 deg | ff_cold | 89.9 to 95.0 | extracted core |
+| Start-up | supply and iref ramp to g and the output common mode within 10 mV, reset released at 1 us | at most 100 us | 0.95 us | ss_cold | 0.65 to 0.95 | extracted core |
+| DSB noise figure, estimate from .noise | 25 MHz LO, tt | at most 10 dB (stretch) | 9.72 dB | tt | | extracted core |
+| Third-harmonic rejection | 5 MHz LO (project row) | at least 28 dB | 32.2 dB (floor allows 30.7 to 34.2) | ff_cold | | extracted core |
+| Fifth-harmonic rejection | 5 MHz LO (project row) | at least 28 dB | 41.4 dB (37.9 to 47.3) | ff_cold | | extracted core |
+| x - vcm | 25 MHz LO (project row) | within 100 mV | 12.3 mV | ss_cold | -9.9 to 12.3 | extracted core |
+| x - vcm, mismatch | 8 samples at tt (project row) | within 100 mV | -16.7 mV | sample 1 | -16.7 to 0.5 | extracted core |
+| Commutator switch on-resistance | in place, into the baseband stage (project row) | at most 60 ohm | 50.8 ohm | ss_hot | 9.1 to 50.8 | extracted core |
+| Weight compression | G(12)/12 over G(5)/5 into the baseband stage (project row) | at least 0.99 | 0.992 | ss_hot | 0.992 to 0.996 | extracted core |
+| Gate attenuation step | k_in at code 12 over code 5 (project row) | within 0.4 % | 0.31 % | ff_cold | 0.19 to 0.31 % | extracted core |
+| Unit pulse error | charge-equivalent, against the code period (project row) | within 20 ps | 7.0 ps | ss_cold | 1.4 to 7.0 | schematic |
+| Unit and sign edge spread | from the clock (project row) | at most 40 ps | 18.5 ps | ss_hot | 7.8 to 18.5 | schematic |
+| Commutator both-off time | sign rising and falling (project rows) | within 40 ps | 27.9 ps | ss_cold | 1.5 to 27.9 | schematic |
+| Last-stage ramp | 20 to 80 % (project row) | at most 60 ps | 56.3 ps | ss_hot | 28.7 to 56.3 | schematic |
+| OTA tail Vds - Vdsat | at vcm (project row) | at least 100 mV | 158 mV | ss_cold | 158 to 503 | extracted core |
 
 The driver-timing rows come from a bench whose slices and commutator are
 schematics loaded with the wiring capacitance of the extracted core. The
 core's own row, in `signoff/core.toml` at tt, ss_hot and ff_cold, is the worse
-of HR3 and HR5 of the core's conversion waveform at a 25 MHz LO: 41.4 dB at
-ss_hot (41.4 to 50.9, at least 34), on the extracted layout.
+of HR3 and HR5 of the core's conversion waveform at a 25 MHz LO: 46.6 dB at
+ss_hot (46.6 to 51.9, at least 34), on the extracted layout.
 
 ![conversion gain over corners](gain_corners.png)
 
@@ -132,15 +136,15 @@ ss_hot (41.4 to 50.9, at least 34), on the extracted layout.
 
 ![output spectrum at a 25 MHz LO](spectrum_25m.png)
 
-The spectrum is the differential output of mix25 at tt over its 3.2 us record,
-one point for each 312.5 kHz bin. The wanted tone (LO + 937.5 kHz) lands at
-937.5 kHz, the third-harmonic tone (3 LO + 625 kHz) at 625 kHz and the
-fifth-harmonic tone (5 LO + 312.5 kHz) at 312.5 kHz, each 10 mV at the source.
+The spectrum is the differential output of mix25 at tt over its 8 us record,
+one point for each 125 kHz bin. The wanted tone (LO + 750 kHz) lands at
+750 kHz, the third-harmonic tone (3 LO - 875 kHz) at 875 kHz and the
+fifth-harmonic tone (5 LO - 500 kHz) at 500 kHz, each 10 mV at the source.
 The rejection over the band comes from the model at tt, with its unit weights,
 delays and gate load from the extracted core's code steps and its slice
 conductance, commutator and baseband stage from short block runs at the same
-corner. It is lowest at the low end of the band, where the slices' output
-conductance acts against the commutated C_bb.
+corner. The dotted line is the floor of the plan at each word, which the
+sequence's own close-in spurs set; near 6.6 MHz the model's figure lies on it.
 
 ## Tuning, clocking and reset
 
@@ -214,16 +218,18 @@ combined with the code weights of each tuning word (tt, same run).
 
 | LO | DSB noise figure | R_bias share of the front end's noise |
 |---|---|---|
-| 25 MHz | 9.75 dB | 0.5 % |
-| 13.56 MHz | 9.63 dB | 1.6 % |
-| 6.78 MHz | 9.83 dB | 5.8 % |
+| 25 MHz | 9.72 dB | 0.5 % |
+| 13.56 MHz | 9.59 dB | 1.6 % |
+| 6.78 MHz | 9.77 dB | 5.8 % |
 
 ## Layout
 
 The core (the 13 slices, a dummy at each end of the row, every line's last
 stage and the commutator) is drawn by `layout/core.py` with klayout.db and
-measures 90 by 52 um. It is clean in KLayout's and Magic's DRC and matches its
-schematic in netgen.
+measures 90 by 52 um. Each commutator switch (nfet_01v8_lvt, 120 um) sits in a
+p-well of its own over one deep n-well with its body tied to its source, which
+takes away the body effect that raised its on-resistance to 152 ohm at ss_hot.
+It is clean in KLayout's and Magic's DRC and matches its schematic in netgen.
 
 ![core layout](core_layout.png)
 
@@ -232,7 +238,7 @@ schematic in netgen.
 Every figure is untrimmed. The following are known and listed in
 `signoff/pending`, which CI prints.
 
-- HR3 at a 5 MHz LO at ff_cold is @@HR3_5M@@, above the 28 dB of the band but
+- HR3 at a 5 MHz LO at ff_cold is 32.2 dB (30.7 to 34.2 dB within its floor), above the 28 dB of the band but
   under the 34 dB that the design aims for at the band edge.
 - The real-number model agrees with the transistors on gain at every corner and
   on HR3 and HR5 at a 5 MHz LO at ff_cold, but reads HR5 at a 25 MHz LO higher
@@ -249,7 +255,7 @@ Every figure is untrimmed. The following are known and listed in
   were on the rejection bins; neither has been run with the present plan.
 - rst_n and ftw are timed as outputs of a register on the sequencer's clock. A
   reset released asynchronously needs a synchroniser ahead of the sequencer.
-- The whole sign-off run cost @@CPU@@ CPU minutes in the run named above, over
+- The whole sign-off run cost 280.3 CPU minutes in the run named above, over
   the 200 that fit CI's 120 minutes on two cores.
 
 ## Measurement of rejection
