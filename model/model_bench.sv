@@ -102,7 +102,7 @@ module model_bench #(
         sum += baseband;
         count++;
         if (count * STEP_PS * 1e-12 >= sample * (1 - 1e-9)) begin
-          $fdisplay(record_file, "%0d %.6e %.9e", ftw, sample_start, sum / count);
+          $fdisplay(record_file, "%0d %.12e %.9e", ftw, sample_start, sum / count);
           sum = 0.0;
           count = 0;
         end
