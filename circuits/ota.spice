@@ -7,21 +7,36 @@ xnbp bp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 xpbp bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnbt bt iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbt bt bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; wider unit, low vdsat for the tails
-* the fixed load half is mirrored from the tails' own reference, so the steered
-* half stays near half of the tail current at every corner
-xpbl bl bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* fixed load bias from a replica tail and pair
+* the replica's drain sits where the tail's does, so the fixed half of the load
+* follows the tail's current as the input common mode moves. otherwise the
+* cmfb must absorb the tail's change, and the output common mode creeps while
+* c_bb charges at start-up.
+xpbl rt bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xrp bl inp rt rt sky130_fd_pr__pfet_01v8_lvt w=14 l=0.42 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; the pair's current density
+xrn bl inn rt rt sky130_fd_pr__pfet_01v8_lvt w=14 l=0.42 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xnbl bl bl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input stage
+* start-up followers
+* pc sits one vgs above cm_ref, so each follower passes about 1 ua into its
+* input in operation and charges c_bb fast while the inputs are well below
+* cm_ref after power-up. r_f alone would take several microseconds.
+xppc pc bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnpc pc pc cm_ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfp vdd pc inp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfn vdd pc inn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* input stage, 400 ua
 xtail tail bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=1 nf=60 ad=174 as=179.8 pd=1217.4 ps=1257.98
 * the lvt pair's vsg climbs steeply with l at ss -40 c, so l stays near the
 * minimum and leaves the tail its headroom
 xm1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=0.42 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82
 xm2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=0.42 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82
-* the loads' flicker noise dominated the stage's input noise at the baseband,
-* so they are long
-xm3a d1 bl vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
-xm4a d2 bl vss vss sky130_fd_pr__nfet_01v8 w=72 l=4 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74
+* the loads' flicker noise set the stage's input noise at the baseband, so the
+* fixed half is long
+xm3a d1 bl vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+xm4a d2 bl vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 * half of each load is steered by the cmfb, at l = 2 to keep the pole at cmc
 * well above the common-mode crossover
 xm3b d1 cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
