@@ -12,9 +12,9 @@ xrfn outn inp vss sky130_fd_pr__res_high_po w=2 l=8.61
 xcfp outp inn sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 xcfn outn inp sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 
-* 300 pf a side takes the lo-rate current and holds the common-mode ripple at x
-xcbp inp vss sky130_fd_pr__cap_mim_m3_1 w=387.04 l=387.04
-xcbn inn vss sky130_fd_pr__cap_mim_m3_1 w=387.04 l=387.04
+* 150 pf a side takes the lo-rate current and holds the common-mode ripple at x
+xcbp inp vss sky130_fd_pr__cap_mim_m3_1 w=273.68 l=273.68
+xcbn inn vss sky130_fd_pr__cap_mim_m3_1 w=273.68 l=273.68
 
 * common-mode sense
 xrs1 outp cms vss sky130_fd_pr__res_high_po w=0.5 l=147

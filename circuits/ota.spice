@@ -3,42 +3,33 @@
 .subckt ota inp inn outp outn cms cm_ref iref vdd vss
 * bias, 10 ua a unit
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbp bp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbp bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xnbt bt iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbt bt bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; wider unit, low vdsat for the tails
+xnbp bp iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 40 ua, so bp settles quickly against the output stage's gates
+xpbp bp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+xnbt bt iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 40 ua, likewise against the tail's gates
+xpbt bt bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74 ; wider unit, low vdsat for the tails
 
 * fixed load bias from a replica tail and pair
-* the replica's drain sits where the tail's does, so the fixed half of the load
+* the replica's drain sits where the tail's does, so the fixed part of the load
 * follows the tail's current as the input common mode moves. otherwise the
 * cmfb must absorb the tail's change, and the output common mode creeps while
 * c_bb charges at start-up.
-xpbl rt bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xrp bl inp rt rt sky130_fd_pr__pfet_01v8_lvt w=14 l=0.42 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; the pair's current density
-xrn bl inn rt rt sky130_fd_pr__pfet_01v8_lvt w=14 l=0.42 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xnbl bl bl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbl rt bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74 ; 40 ua, which charges the loads' gates within the supply ramp
+xrp bl inp rt rt sky130_fd_pr__pfet_01v8_lvt w=56 l=0.42 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16 ; the pair's current density
+xrn bl inn rt rt sky130_fd_pr__pfet_01v8_lvt w=56 l=0.42 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
+xnbl bl bl vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
-* start-up followers
-* pc sits one vgs above cm_ref, so each follower passes about 1 ua into its
-* input in operation and charges c_bb fast while the inputs are well below
-* cm_ref after power-up. r_f alone would take several microseconds.
-xppc pc bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnpc pc pc cm_ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfp vdd pc inp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfn vdd pc inn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* input stage, 400 ua
-xtail tail bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=1 nf=60 ad=174 as=179.8 pd=1217.4 ps=1257.98
+* input stage, 800 ua
+xtail tail bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2400 l=1 nf=80 ad=348 as=356.7 pd=2423.2 ps=2483.78
 * the lvt pair's vsg climbs steeply with l at ss -40 c, so l stays near the
 * minimum and leaves the tail its headroom
-xm1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=0.42 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82
-xm2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=0.42 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82
+xm1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1120 l=0.42 nf=112 ad=162.4 as=165.3 pd=1152.48 ps=1173.06
+xm2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1120 l=0.42 nf=112 ad=162.4 as=165.3 pd=1152.48 ps=1173.06
 * the loads' flicker noise set the stage's input noise at the baseband, so the
-* fixed half is long
-xm3a d1 bl vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-xm4a d2 bl vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
-* half of each load is steered by the cmfb, at l = 2 to keep the pole at cmc
-* well above the common-mode crossover
+* fixed part, three quarters of each load, is long
+xm3a d1 bl vss vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9
+xm4a d2 bl vss vss sky130_fd_pr__nfet_01v8 w=240 l=4 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9
+* the rest is steered by the cmfb, at l = 2 to keep the pole at cmc well above
+* the common-mode crossover
 xm3b d1 cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 xm4b d2 cmc vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
@@ -49,10 +40,10 @@ xclamp1 d1 cm_ref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.42 nf=1 ad=2.9 
 xclamp2 d2 cm_ref tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.42 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output stage
-xm6 outp d1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xm8 outn d2 vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xm7 outp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.18
-xm9 outn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.18
+xm6 outp d1 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xm8 outn d2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xm7 outp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=80 ad=139.2 as=142.68 pd=983.2 ps=1007.78
+xm9 outn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=80 ad=139.2 as=142.68 pd=983.2 ps=1007.78
 
 * miller compensation with nulling resistor
 xrz1 d1 z1 vss sky130_fd_pr__res_high_po w=1 l=3.44
