@@ -46,8 +46,10 @@ xm7 outp bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=80 ad=139.2 as=142.
 xm9 outn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=1 nf=80 ad=139.2 as=142.68 pd=983.2 ps=1007.78
 
 * miller compensation with nulling resistor
-xrz1 d1 z1 vss sky130_fd_pr__res_high_po w=1 l=3.44
-xrz2 d2 z2 vss sky130_fd_pr__res_high_po w=1 l=3.44
+* about 700 ohm keeps the zero near 60 mhz and above, where the loaded gain still
+* fits two poles within the model's bounds
+xrz1 d1 z1 vss sky130_fd_pr__res_high_po w=2 l=3
+xrz2 d2 z2 vss sky130_fd_pr__res_high_po w=2 l=3
 xcc1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
 xcc2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=47.3 l=47.3
 
