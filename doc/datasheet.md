@@ -17,7 +17,7 @@ The sequencer's 13-line thermometer code and sign are retimed inside the
 channel by 14 identical flip-flops on one local clock line, and each line's
 driver switches its slice. The slices' summed current at x is commutated to the
 inputs of a two-stage Miller OTA with CMFB, whose R_f (1.6 kOhm) and C_f (20 pF)
-turn it into the baseband voltage, with C_bb (100 pF a side) taking the LO-rate
+turn it into the baseband voltage, with C_bb (150 pF a side) taking the LO-rate
 current. The same vcm is the OTA's common-mode reference, so an enabled slice
 passes no DC current into the baseband stage.
 

@@ -332,10 +332,88 @@ ripple across the commutated C_bb, which is five times larger there than at
 | C_bb of 150 pF a side | 32.0, 37.5 dB | phase margin 64.1 deg at ff_cold, noise figure estimate 10.15 dB at tt |
 
 A larger C_bb raises the OTA's noise gain at the baseband and lowers its phase
-margin, and 150 pF already takes the noise figure past the specification's
-10 dB stretch row. C_bb stays at 100 pF, and the 5 MHz figure (30.5 dB against
-28 dB, the specification's in-band bar) stays on the pending list against the
-31 dB target.
+margin, and 150 pF already took the noise figure past the specification's
+10 dB stretch row with that OTA. C_bb was kept at 100 pF then. The OTA that
+made room for a larger one is described in "Rejection at a 5 MHz LO against a
+34 dB target".
+
+## Rejection at a 5 MHz LO against a 34 dB target
+
+On the three-tone plan of a 5.12 us window, mix5 at ff_cold read HR3 and HR5
+of 30.2 and 33.9 dB with C_bb at 100 pF, against a floor of 51.3 and 51.1 dB
+for an ideal staircase through the same plan. The model read 34.8 and 46.6 dB.
+In the model, 100 pF of extra common-mode capacitance at the OTA inputs raised
+HR3 by 3.6 dB, while a 50 pF capacitor between them raised it by 0.1 dB, so
+the ripple that counts is the common mode at x at the odd LO harmonics. Only
+capacitance at the inputs lowers that impedance, and it raises the OTA's noise
+gain at the baseband.
+
+The noise estimate was set by the first stage's NMOS loads, which carried 81 %
+of the baseband stage's own noise at 500 kHz, most of it flicker noise.
+The fixed part of each load is now long (L = 4 um) and the pair runs at more
+current, so the estimate fell even with a larger C_bb. Three attempts were
+recorded, each from one mix5 run at ff_cold kept with the runs made by hand. The
+phase margins are the worst over the four corners.
+
+| Attempt | Commit | HR3, HR5 at 5 MHz | OTA, CMFB margin | Noise figure, tt | Start-up, ss_cold |
+|---|---|---|---|---|---|
+| C_bb of 100 pF, OTA as before | f58dcba | 30.2, 33.9 dB | 72.1, 90.0 deg | 9.75 dB | 0.88 us |
+| 1: C_bb of 300 pF, tail at 400 uA, long fixed loads from a leg of their own | 72976d0 | 39.4, 40.0 dB | 61.3, 60.1 deg | 8.68 dB | refused, still drifting at 12.6 mV/us |
+| 2: attempt 1 with the fixed loads biased from a replica tail and pair, and followers on the inputs | a99c5bf | 30.9, 32.2 dB | 62.0, 60.5 deg | 8.78 dB | 0.78 us |
+| 3: C_bb of 150 pF, tail at 800 uA, three quarters of each load fixed, output stage doubled, no followers | 568184f | 32.4, 34.5 dB | 79.7, 55.5 deg | 7.58 dB | 0.81 us |
+
+Attempt 1 failed at start-up. C_bb charges through R_f, about 0.6 us with
+300 pF at ss_cold, and the output common mode followed the input common mode
+by 0.09 V/V. The tail's output conductance at its 0.2 V of headroom turns the
+input common mode into first-stage current that the CMFB must absorb. A
+replica tail and pair now bias the fixed loads, so they follow the tail, and
+the sensitivity is 0.05 V/V. Attempt 2 added two NMOS followers from one Vgs
+above cm_ref to charge C_bb at power-up. They passed about 1 uA at balance.
+The small-signal common-mode impedance at 5 MHz was that of attempt 1, yet
+both rejections fell by 8 dB and x - vcm read 15 mV against 4 mV. The input in
+use carries the ripple at x, up to 90 mV at its peaks, and the followers'
+exponential current rectifies it, so no device on the OTA inputs may conduct
+over that swing.
+
+Attempt 3 kept the replica and dropped the followers. With its OTA, C_bb above
+150 pF left the output common mode at ss_cold drifting faster than the
+start-up bench accepts at the end of its 2 us record (3.9 mV/us at 200 pF,
+against 2.5). The first mix5 run of attempt 3 (b84cb8e) stopped at the model's
+fit of the OTA: with the output stage doubled, the nulling resistor's zero sat
+near 25 MHz, inside the fit band, and two poles missed the loaded gain by
+4.0 dB and 16.6 deg. R_z went from 1.5 kOhm to about 700 Ohm, which moves the
+zero above 60 MHz. The fixed loads' bias node carries about 15 pF of gates, and
+at 10 uA it held the first stage unloaded until 0.8 us after power-up, so the
+replica leg and both bias legs run at 40 uA.
+
+The loop gain at 5 MHz rose from 9.5 to 17.7 dB at ff_cold, but HR3 follows
+the common-mode input impedance at 5 MHz instead (an AC run of the baseband
+stage loaded by two half cores at ff_cold):
+
+| Design | Common mode at 5 MHz | Differential at 5 MHz | HR3 |
+|---|---|---|---|
+| C_bb of 100 pF, OTA as before | 291 Ohm | 114 Ohm | 30.2 dB |
+| attempt 1 | 112 Ohm | 74 Ohm | 39.4 dB |
+| attempt 3 | 209 Ohm | 29 Ohm | 32.4 dB |
+
+HR3 less 20 log of the common-mode impedance ratio to the first row stays
+within 1.6 dB over the three, so 34 dB needs at most about 190 Ohm, and 36 dB
+about 150 Ohm. With C_bb to ground, that capacitance is limited by the start-up
+settling, not by noise or phase margin. Returning half of the inputs'
+capacitance to vdd instead would bring the inputs up near mid-supply with the
+ramp. A trial run of attempt 3 with 150 pF more from each input to vdd gave
+112 Ohm, margins of 71.2 and 55.4 deg, a noise figure estimate of 7.88 dB and
+0.78 us at ss_cold, but it has had no mix5 run. The feedback network has no
+supply port, so those capacitors would sit in the OTA, where the model's fit
+of the baseband stage does not see them.
+
+On the slice side, HR3 falls with the units' output conductance against the
+same impedance. At 209 Ohm, 34 dB needs g_ds 1.2 times lower and 36 dB
+1.5 times lower. Longer inverter devices (L = 0.75 instead of 0.5 um, widened
+to keep g_u) would give about that, at the cost of gate load and with it the
+gate attenuation step. A cascode on each side would remove the term, and each
+side of the inverter keeps about 0.77 to 0.85 V at ss_cold, enough for a
+cascode device at 0.3 V. Neither was built here.
 
 ## HR5 moved by the tone level and the code-line stagger
 
