@@ -19,6 +19,7 @@ CSVs of 948e327 and that run's mix25 record at tt.
 | mix5_ff_cold_attempt2.txt | the same | a99c5bf |
 | mix5_ff_cold_attempt3_fit.txt | the same, stopped at the model's fit of the OTA | b84cb8e |
 | mix5_ff_cold_attempt3.txt | the same | 568184f |
+| mix25_tt_attempt3.txt | `signoff sim signoff/channel.toml mix25 --corner tt --samples 0` | 568184f |
 | lo_sweep_tt.csv | the lo_sweep bench's curve, copied from the clean-clone CI run of 948e327 (`build/signoff/channel/spec/lo_sweep/tt/lo_sweep.csv`); `make lo-sweep` writes the same file from a run of its own | 948e327 |
 | signoff_values_948e327.csv | signoff's `spec/values.csv` of the channel, copied from the same CI run | 948e327 |
 
