@@ -289,6 +289,16 @@ the two windows, which points to a slow tail inside the earlier window, such as
 the R_bias C_ac one (0.7 us) that the codes' first gate-load step would set off.
 The row stays pending.
 
+The clean-clone run of ad83904 printed 280.3 CPU minutes (channel 277.8, core
+2.5) in 65 minutes. Its mixing runs record 8.5 us each, because a tone plan
+whose products miss the rejection bins needs an 8 us window, and mix25 alone
+took 246 of those minutes. The agreement bench went, since mix13 runs the
+model beside its own transistor deck, and the weights bench came (8 minutes).
+The convergence record (`runs/accuracy.txt`) keeps CI at the default reltol,
+whose rejection figures lie within 0.53 dB of reltol 1.25e-4 with half its
+time points, so no tolerance lever is left; only fewer or shorter mixing runs
+would fit two cores.
+
 ## R_bias of 100 kOhm left the gate charge step unsettled
 
 With the reset bypass in place R_bias went back to 100 kOhm for its noise at
@@ -582,3 +592,38 @@ for the operating point (.ic), which then converges at every locked corner.
 Nodesets on the outputs or the lines held at one corner and failed at another,
 and source stepping in place of gmin stepping fell back to a transient
 operating point.
+
+## Rejection at a 5 MHz LO against a 34 dB target
+
+Three attempts on the baseband side were made on branch commits kept in the
+history (merged without their changes), each from one mix5 run at ff_cold on
+the 5.12 us plan (records `runs/mix5_ff_cold_*.txt`). Those runs still had the
+false operating point at ff_cold (see "Flip-flops at mid-supply in the ff_cold
+operating point"), which the baseline's x peak of 88 mV shows.
+
+| Attempt | Commit | HR3, HR5 at 5 MHz | OTA, CMFB margin | Noise figure, tt | Start-up, ss_cold |
+|---|---|---|---|---|---|
+| C_bb of 100 pF, OTA as before | f58dcba | 30.2, 33.9 dB | 72.1, 90.0 deg | 9.75 dB | 0.88 us |
+| 1: C_bb of 300 pF, tail at 400 uA, long fixed loads | 72976d0 | 39.4, 40.0 dB | 61.3, 60.1 deg | 8.68 dB | refused, still drifting at 12.6 mV/us |
+| 2: attempt 1 with the fixed loads biased from a replica tail and pair, and followers on the inputs | a99c5bf | 30.9, 32.2 dB | 62.0, 60.5 deg | 8.78 dB | 0.78 us |
+| 3: C_bb of 150 pF, tail at 800 uA, three quarters of each load fixed, output stage doubled | 568184f | 32.4, 34.5 dB | 79.7, 55.5 deg | 7.58 dB | 0.81 us |
+
+C_bb charges through R_f at power-up, and with 300 pF the output common mode
+was still drifting at the end of the start-up record. The followers of
+attempt 2 rectified the ripple at the inputs (up to 90 mV at its peaks), so no
+device on the OTA inputs may conduct over that swing. In AC runs of the
+baseband stage loaded by two half cores at ff_cold, HR3 followed the
+common-mode input impedance at 5 MHz (291, 112 and 209 ohm for the baseline
+and attempts 1 and 3) within 1.6 dB of 20 log of its ratio, not the loop gain,
+so 34 dB needs about 190 ohm. Half of the input capacitance returned to vdd
+(150 pF more from each input) gave 112 ohm in an AC trial, but it has had no
+mix5 run, and the feedback network has no supply port for it.
+
+None of the three was taken. On the main line, with the operating point held
+at the reset codes and the 8 us plan, mix5 at ff_cold reads 32.2 and 41.4 dB
+with the baseband stage as it was (clean-clone run of ad83904), the same HR3
+as attempt 3 without its power (7.9 against 4.7 mW at tt) and CMFB margin.
+On the slice side, at 209 ohm, 34 dB needs the units' output conductance
+1.2 times lower, which longer inverter devices (L of 0.75 um) or a cascode
+within the 0.77 to 0.85 V that each side keeps at ss_cold would give. Neither
+was built, and the band edge stays pending against the 34 dB target.
