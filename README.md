@@ -54,8 +54,8 @@ conditions, the noise estimate, the sequencer's timing, area, power and curves.
 Each rejection figure is printed with the floor of its tone plan, an ideal
 staircase of the same word through the same plan and window. The last column
 gives the range of rejection that the floor allows, since the two errors add
-with unknown phase, and the solver's own scatter of 0.5 dB at tt and 0.3 dB at
-ss_hot (`runs/accuracy.txt`) comes on top. A figure whose floor lies 20 dB past
+with unknown phase, and the solver's own error of about 0.6 dB
+(`runs/accuracy.txt`) comes on top. A figure whose floor lies 20 dB past
 it is exact.
 
 | Row | Limit | Worst | At | Range | Source | Floor allows |

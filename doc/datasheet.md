@@ -92,7 +92,7 @@ ad83904. The source column says what was simulated: the extracted core (the
 channel with the drawn core extracted from its layout and every other block
 from its schematic), the schematic, or the model. Each rejection figure comes
 with the range that its plan's floor allows (see Measurement of rejection),
-and the solver's own scatter of 0.5 dB at tt and 0.3 dB at ss_hot comes on top.
+and the solver's own error of about 0.6 dB comes on top.
 
 | Parameter | Conditions | Limit | Worst | At | Range | Source |
 |---|---|---|---|---|---|---|
@@ -242,7 +242,7 @@ Every figure is untrimmed. The following are known and listed in
   under the 34 dB that the design aims for at the band edge.
 - The real-number model agrees with the transistors on gain at every corner and
   on HR3 and HR5 at a 5 MHz LO at ff_cold, but reads HR5 at a 25 MHz LO higher
-  than the transistors at tt (51.1 against 47.1 dB). Its parameter benches
+  than the transistors at tt (51.1 against 48.7 dB). Its parameter benches
   still hold g and the baseband inputs at ideal sources.
 - R_bias is 5.8 % of the front end's noise at the 6.78 MHz channel, against
   0.5 % at 25 MHz.
@@ -352,11 +352,15 @@ accumulator with the zero-order hold (`make spurs`, written by
 
 The solver's own error was measured with mix25 at tt and ss_hot at reltol
 1e-3 (CI's setting), 5e-4, 2.5e-4 and 1.25e-4 and with xtrtol halved
-(`make accuracy`, `runs/accuracy.txt`). CI's setting reads within 0.53 dB of
-the tightest for every HR figure, with the fewest time points, and the figures
-scatter by up to 1.0 dB between settings at tt and 0.3 dB at ss_hot. The
-rejection figures below are therefore good to about 0.5 dB at tt and 0.3 dB at
-ss_hot, besides the range that each floor allows. In the release review's runs
+(`make accuracy`, `runs/accuracy.txt`, on the design before the commutator's
+deep n-well). CI's setting reads within 0.53 dB of the tightest for every HR
+figure, with the fewest time points, and the figures scatter by up to 1.0 dB
+between settings at tt and 0.3 dB at ss_hot. On the design of the run named
+above, CI's setting reads HR3 0.42 dB (tt) and 0.56 dB (ss_hot) below reltol
+2.5e-4, and HR5 within 0.17 dB. The rejection figures are therefore good to
+about 0.6 dB, besides the range that each floor allows. At reltol 2.5e-4,
+inverting the third- or the fifth-harmonic tone moved its own bin by at most
+0.12 dB at tt and ss_hot, so no product of the tones reaches the bins. In the release review's runs
 on 277c516, resampling the record with a cubic spline in place of linear
 interpolation changed no figure, so the scatter is the integration's.
 
