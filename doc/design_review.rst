@@ -320,7 +320,8 @@ ff_cold. Its findings keep the names R4-1 to R4-8.
        every LO component up to the 15th (design notes, "Intermodulation on
        the rejection bins").
      - ``make accuracy`` (``runs/accuracy.txt``): each harmonic tone inverted
-       in turn at tt and ss_hot; ``tests/test_post.py``.
+       in turn at tt and ss_hot moved its own bin by at most 0.12 dB at
+       reltol 2.5e-4; ``tests/test_post.py``.
    * - R4-2
      - HR5 at tt settled near 47.1 to 47.5 dB as reltol or trtol tightened,
        against 46.0 dB at CI's setting.
@@ -328,7 +329,8 @@ ff_cold. Its findings keep the names R4-1 to R4-8.
      - a convergence record sets CI's setting within 1 dB of the tightest,
        and the datasheet states each figure's spread.
      - ``make accuracy``: mix25 at reltol 1e-3, 5e-4, 2.5e-4 and 1.25e-4 and
-       xtrtol 3.5, at tt and ss_hot, with time points and minutes.
+       xtrtol 3.5, at tt and ss_hot, with time points and minutes; CI's
+       default reltol lies within 0.53 dB of the tightest.
    * - R4-3
      - At word 1638 the sequence holds LO +- 97.7 kHz at -41.5 dBc, and an
        ideal staircase through the mix5 plan read 41.9 and 42.3 dB.
@@ -348,8 +350,10 @@ ff_cold. Its findings keep the names R4-1 to R4-8.
      - mix13 and mix5 run the transistor deck and the model on one plan with
        one reader; the parameter benches are not yet driven as the channel
        drives them.
-     - rows model_gain (mix13), hr3_model_5m and hr5_model_5m (mix5, pending
-       with their figures); pending ``model-hr25``.
+     - rows model_gain (mix13, within 0.08 dB) and hr3_model_5m and
+       hr5_model_5m (mix5 at ff_cold, +0.42 and -0.20 dB, once the model's
+       tones were aligned with the benches' first code); pending
+       ``model-hr25``.
    * - R4-5
      - Weight compression was held at ff_cold alone, into an ideal short;
        at ss_hot it read 0.980 with the switch at 169 ohm.
@@ -367,7 +371,9 @@ ff_cold. Its findings keep the names R4-1 to R4-8.
        running-channel bench, which the operating point's initial conditions
        now remove (design notes, "Flip-flops at mid-supply in the ff_cold
        operating point").
-     - row hr3_5m; mix5 at ff_cold.
+     - row hr3_5m (32.2 dB in the clean-clone run of ad83904, against a
+       34 dB target); three recorded baseband-side attempts; pending
+       ``band-edge``.
    * - R4-7
      - The start-up bench held iref at 10 uA from t = 0 with no source
        impedance; the stability bench held the sign, so one OTA input
