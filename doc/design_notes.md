@@ -34,12 +34,12 @@ decoupling on vdd.
 
 ## Start-up too long to simulate
 
-R_bias of 100 kOhm against C_ac of 60 pF gave a 6 us time constant and about
-30 us to settle within 10 mV, which is 7 times the mixing record. R_bias went
-to 10 kOhm, and is 12 kOhm since the gate-bias bypass (see "R_bias of 100 kOhm
-left the gate charge step unsettled"). Its noise reaches the gate through the source impedance, about 0.1 dB
-of noise figure at 25 MHz and 2 dB at 5 MHz, and its baseband noise never
-reaches the output because the LO has no DC term.
+R_bias of 100 kOhm against C_ac of 60 pF gave a 6 us time constant and about 30
+us to settle within 10 mV, which is 7 times the mixing record. R_bias went to
+10 kOhm, and is 12 kOhm since the gate-bias bypass (see "R_bias of 100 kOhm
+left the gate charge step unsettled"). Its noise reaches the gate through the
+source impedance, about 0.1 dB of noise figure at 25 MHz and 2 dB at 5 MHz, and
+its baseband noise never reaches the output because the LO has no DC term.
 
 ## Loop-break probes inside the OTA
 
@@ -160,9 +160,10 @@ The plan counted unit mismatch at 0.002 of HR3 for the worst of 8 samples.
 `mixdac.budget` computes 0.0061 with sigma(g_u)/g_u of 2 %, seeds 1 to 8, and
 the rms over 4000 samples is 0.00195, so the plan's figure is the rms rather
 than a worst case. The budget's linear sum is then 33.9 dB against the 34 dB
-bar, while its root sum of squares is 40.3 dB. The seeds were not changed
-after the result was seen. The transistor mismatch run at tt (8 samples, in the
-clean-clone CI run of 021a8a8 on the schematic core) read 41.7 dB at worst. The units' own g_u spread was not measured.
+bar, while its root sum of squares is 40.3 dB. The seeds were not changed after
+the result was seen. The transistor mismatch run at tt (8 samples, in the
+clean-clone CI run of 021a8a8 on the schematic core) read 41.7 dB at worst. The
+units' own g_u spread was not measured.
 
 ## Rejection at ss_hot set by the commutator's on-resistance
 
@@ -388,14 +389,15 @@ The sequencer's registers start unknown in Icarus, so they must be reset before
 the first code. The first d_cosim runs asserted the channel's own reset for the
 first 10 ns of each mixing bench, which takes the operating point in reset and
 opens the bypass 10 ns in. Its charge injection lands on g, and whatever step
-it leaves decays with R_bias C_ac (0.7 us), inside the record. Those runs (mix25
-by `signoff sim`) read gain, HR3 and HR5 of 17.60, 43.93 and 47.66 dB at tt and
-15.48, 39.34 and 41.60 dB at ss_hot. The mixing benches now keep the channel's reset released, as
-in a channel that has been running, and reset only the sequencer for the first
-10 ns (sequencer_reset). The start-up bench ties the two together
-and releases both at 1 us. The bench clock's rising edges were at 0.05 + 5k ns,
-so a release at 1 us met a rising edge in the same picosecond; the clock now
-starts half a period later, which puts every release 2.5 ns from a rising edge.
+it leaves decays with R_bias C_ac (0.7 us), inside the record. Those runs
+(mix25 by `signoff sim`) read gain, HR3 and HR5 of 17.60, 43.93 and 47.66 dB at
+tt and 15.48, 39.34 and 41.60 dB at ss_hot. The mixing benches now keep the
+channel's reset released, as in a channel that has been running, and reset only
+the sequencer for the first 10 ns (sequencer_reset). The start-up bench ties
+the two together and releases both at 1 us. The bench clock's rising edges were
+at 0.05 + 5k ns, so a release at 1 us met a rising edge in the same picosecond;
+the clock now starts half a period later, which puts every release 2.5 ns from
+a rising edge.
 
 ## Agreement run left in reset
 
@@ -586,12 +588,12 @@ output and front stages near mid-supply, with 140 mA from the supply. That is
 not the transient fallback that the post scripts refuse, so it passed unseen.
 In mix25 cut to 0.9 us, x - vcm averaged 40 mV over 0.5 to 0.9 us on the design
 of commit 277c516, against -12.5 mV once the operating point was right. A TSPC
-flip-flop's output floats while the clock is low. The running-channel include now holds the clock line,
-the clock buffer's inner node and every flip-flop's output at their reset state
-for the operating point (.ic), which then converges at every locked corner.
-Nodesets on the outputs or the lines held at one corner and failed at another,
-and source stepping in place of gmin stepping fell back to a transient
-operating point.
+flip-flop's output floats while the clock is low. The running-channel include
+now holds the clock line, the clock buffer's inner node and every flip-flop's
+output at their reset state for the operating point (.ic), which then converges
+at every locked corner. Nodesets on the outputs or the lines held at one corner
+and failed at another, and source stepping in place of gmin stepping fell back
+to a transient operating point.
 
 ## Rejection at a 5 MHz LO against a 34 dB target
 
