@@ -107,23 +107,27 @@ b3429cc), and the carry reaching the accumulator's high half a cycle late
 
 | Bench | Runs | Time of one run | In all |
 |---|---|---|---|
-| mix25 | 4 corners and 8 mismatch samples | 17 to 27 min | 246 min |
-| mix13 (transistors and model) | 4 | 6 to 8 min | 26 min |
-| mix5 (transistors and model) | 1 | 21 min | 21 min |
-| startup | 4 | 3 to 5 min | 15 min |
-| weights | 4 | 2 min | 8 min |
-| flow | 1 | 5 min | 5 min |
-| lo_sweep | 1 | 2 min | 2 min |
-| noise, driver timing, stability, sequencer | 14 | under 1 min | 1 min |
+| mix25 | 4 corners and 8 mismatch samples | 8.0 to 11.7 min | 109 min |
+| mix5 (transistors and model) | 1 | 12.1 min | 12 min |
+| mix13 (transistors and model) | 4 | 2.0 to 3.1 min | 9 min |
+| startup | 4 | 1.6 to 2.0 min | 7 min |
+| weights | 4 | 0.7 to 1.0 min | 3 min |
+| flow | 1 | 2.2 min | 2 min |
+| lo_sweep | 1 | 0.7 min | 1 min |
+| noise, driver timing, stability, sequencer | 10 | under 0.2 min | 1 min |
 
-The times are wall times in that run, with 8 runs at once on 8 cores and other
-work on the machine. `.ci/run` printed 277.8 CPU minutes for the channel's
-configuration and 2.5 for the core's, 280.3 in all, and took 65 minutes. The
-mixing runs record 8.5 us each against 3.7 us before, because the tone plan
-needs an 8 us window (see the datasheet's Measurement of rejection); the
-agreement bench, whose own transistor run mix13 now carries, is gone. That is
-over the 200 core-minutes that fit two cores, and the row stays on the pending
-list with the levers tried (see the design notes).
+A second clean-clone run, of cd4591d (documents, records, hand-run tools and
+their tests on top of ad83904), gave the same figure in every row, both
+verdicts SIGNOFF PASS, and printed 146.7 CPU minutes (channel 145.0, core
+1.7) in 30 minutes, with 8 runs at once on an otherwise idle machine of 8
+cores; the times above are the wall times of that run. The run of ad83904
+shared the machine with up to eight other simulations, and printed 280.3 CPU
+minutes in 65 minutes for the same work, so the CPU figure depends on what
+else the machine carries. Each mixing run records 8.5 us against 3.7 us
+before, because the tone plan needs an 8 us window (see the datasheet's
+Measurement of rejection); the agreement bench, whose own transistor run mix13
+now carries, is gone, and the running channel's operating point no longer
+starts from a false state at ff_cold.
 
 Rows not met, and parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.

@@ -255,8 +255,6 @@ Every figure is untrimmed. The following are known and listed in
   were on the rejection bins; neither has been run with the present plan.
 - rst_n and ftw are timed as outputs of a register on the sequencer's clock. A
   reset released asynchronously needs a synchroniser ahead of the sequencer.
-- The whole sign-off run cost 280.3 CPU minutes in the run named above, over
-  the 200 that fit CI's 120 minutes on two cores.
 
 ## Measurement of rejection
 

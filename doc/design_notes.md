@@ -297,8 +297,12 @@ took 246 of those minutes. The agreement bench went, since mix13 runs the
 model beside its own transistor deck, and the weights bench came (8 minutes).
 The convergence record (`runs/accuracy.txt`) keeps CI at the default reltol,
 whose rejection figures lie within 0.53 dB of reltol 1.25e-4 with half its
-time points, so no tolerance lever is left; only fewer or shorter mixing runs
-would fit two cores.
+time points. That run shared the machine with up to eight other simulations.
+A second clean-clone run, of cd4591d, on an otherwise idle machine gave the
+same figures and printed 146.7 CPU minutes in 30 minutes (mix25 109), within
+the 200 that fit two cores. The CPU time of a run grows by about half again
+when the cores are oversubscribed, so the budget holds for a CI run that has
+its machine to itself.
 
 ## R_bias of 100 kOhm left the gate charge step unsettled
 
