@@ -264,8 +264,8 @@ found four more cases, B1 to B4.
        mix13), device bypass, a start-up of 3 us with the gate-bias bypass,
        and the drawn core's fingers merged in simulation.
      - the CPU minutes that ``.ci/run`` prints for each configuration; 190.8
-       in the clean-clone run of fcc9581, so the row stays pending
-       (``ci-time``).
+       in the clean-clone run of fcc9581, and 146.7 in the clean-clone run
+       of cd4591d on an otherwise idle machine, with 8.5 us mixing records.
    * - B2
      - HR3 at 25 MHz at ss_hot was 36.2 dB, and 35.1 to 37.0 dB over 8
        mismatch seeds there, against 34 dB; extraction would take more.

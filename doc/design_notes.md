@@ -300,7 +300,7 @@ whose rejection figures lie within 0.53 dB of reltol 1.25e-4 with half its
 time points. That run shared the machine with up to eight other simulations.
 A second clean-clone run, of cd4591d, on an otherwise idle machine gave the
 same figures and printed 146.7 CPU minutes in 30 minutes (mix25 109), within
-the 200 that fit two cores. The CPU time of a run grows by about half again
+the 200 that fit two cores. The CPU time of a run nearly doubles
 when the cores are oversubscribed, so the budget holds for a CI run that has
 its machine to itself.
 
