@@ -109,6 +109,7 @@ INVERTED := invert3 invert5 reltol_2.5e-4_invert3 reltol_2.5e-4_invert5
 VARIANTS := $(TIGHTER:%=build/variants/mix25_%.sp) $(INVERTED:%=build/variants/mix25_%.sp)
 
 RELATIVE := s|^\.include \([a-z_]*\.spice\)|.include ../../benches/\1|
+OPTION = s|^\(\.param vdd=.*\)|\1\n.option $(1)|
 
 build/variants/mix25_invert%.sp: benches/mix25.sp
 	@mkdir -p build/variants
@@ -116,7 +117,7 @@ build/variants/mix25_invert%.sp: benches/mix25.sp
 
 # the inversions again at a tolerance whose own error is under 0.1 dB
 build/variants/mix25_reltol_2.5e-4_invert%.sp: build/variants/mix25_invert%.sp
-	sed -e 's|^\(\.param vdd=.*\)|\1\n.option reltol=2.5e-4|' $< > $@
+	sed -e '$(call OPTION,reltol=2.5e-4)' $< > $@
 
 # xtrtol is read from the fixture's own option line, so that variant takes a
 # copy of the fixture; a later option line in the deck does not override it
@@ -129,7 +130,7 @@ $(XTRTOL:%=build/variants/mix25_%.sp): build/variants/mix25_%.sp: benches/mix25.
 
 $(RELTOL:%=build/variants/mix25_%.sp): build/variants/mix25_%.sp: benches/mix25.sp
 	@mkdir -p build/variants
-	sed -e '$(RELATIVE)' -e 's|^\(\.param vdd=.*\)|\1\n.option $(subst _,=,$*)|' $< > $@
+	sed -e '$(RELATIVE)' -e '$(call OPTION,$(subst _,=,$*))' $< > $@
 
 # mix25 at tt and ss_hot under tighter tolerances and with each harmonic tone
 # inverted in turn, against mix25 as CI runs it

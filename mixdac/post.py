@@ -183,7 +183,7 @@ def tone_levels(time, values, start, stop, tones):
 def figures(bench_name, record):
     bench = BENCHES[bench_name]
     grid, values = resample(record, bench.start, bench.stop)
-    tone = tone_levels(record["time"], record["bbp"] - record["bbn"], bench.start, bench.stop, bench.tones)
+    tone = tone_levels(grid, values["bbp"] - values["bbn"], bench.start, bench.stop, bench.tones)
 
     result = {"gain_db": 20 * math.log10(tone["wanted"] / bench.amplitude)
               if tone["wanted"] > 0 else -math.inf}

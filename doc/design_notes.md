@@ -511,8 +511,11 @@ at that alignment (46.2, 47.8 and 51.4 dB, within 0.7 dB for a first code
 
 The model stamped its samples with seven digits, so a record of 10 us no
 longer sat on one uniform grid and the reader resampled it, which needs the
-record to run past the window. The stamps have 13 digits, and the model records
-exactly the transistor bench's window.
+record to run past the window. The first mix13 command failed the same way,
+because the model stamps each 1 ns sample at its first step, 25 ps into it.
+The stamps have 13 digits, the model records exactly the transistor bench's
+window, and the reader takes a uniform record up to half a step off the
+window's start as it is.
 
 ## Tighter xtrtol ignored in a deck
 
