@@ -2,7 +2,7 @@ PYTHON ?= python3
 TABLES := build/tables
 CORES ?= 4
 
-.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune accuracy spurs leakage iref-late sequencer flow lo-sweep plots clean
+.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune accuracy spurs leakage iref-late model-hr25 sequencer flow lo-sweep plots clean
 
 all: tables rtl layout extracted
 
@@ -152,6 +152,12 @@ leakage: tables rtl layout extracted
 	mkdir -p runs
 	bash -o pipefail -c '(status=0; for bench in leakage_6m78 leakage_13m56 leakage_25m; do \
 	  signoff sim benches/extra.toml $$bench --corner tt 2>&1 || status=1; done; exit $$status) | tee runs/leakage_tt.txt'
+
+# the model's gain and rejection against mix25 at the specification's corners
+model-hr25: tables rtl layout extracted
+	mkdir -p runs
+	bash -o pipefail -c 'signoff sim benches/extra.toml mix25_model --corner tt,ss_cold,ss_hot,ff_cold -j $(CORES) \
+	  --out build/signoff/model_hr25 2>&1 | tee runs/model_hr25.txt'
 
 # start-up with iref arriving 2 us after the supply ramp, at the slow and fast cold corners
 iref-late: tables rtl layout extracted

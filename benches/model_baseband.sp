@@ -56,6 +56,24 @@ vpoff poff poff_bias dc 0 ac 1
 epoff poff_bias 0 vol='v(vcmt)'
 enoff noff 0 vol='v(vcmt)'
 
+* the gate driven with no unit, one unit and thirteen units on, outputs held: the
+* gate's coupling to x, and the delay from gate to current at each end of the code range
+xcore_none gd0 pd0 nd0 0 0 0 0 0 0 0 0 0 0 0 0 0 test test test test test test test test test test test test test 0 test test 0 core
+vgd0 gd0 gs dc 0 ac 1
+vpd0 pd0 pd0_bias dc 0
+epd0 pd0_bias 0 vol='v(vcmt)'
+end0 nd0 0 vol='v(vcmt)'
+xcore_one gd1 pd1 nd1 test 0 0 0 0 0 0 0 0 0 0 0 0 0 test test test test test test test test test test test test 0 test test 0 core
+vgd1 gd1 gs dc 0 ac 1
+vpd1 pd1 pd1_bias dc 0
+epd1 pd1_bias 0 vol='v(vcmt)'
+end1 nd1 0 vol='v(vcmt)'
+xcore_all gd13 pd13 nd13 test test test test test test test test test test test test test 0 0 0 0 0 0 0 0 0 0 0 0 0 0 test test 0 core
+vgd13 gd13 gs dc 0 ac 1
+vpd13 pd13 pd13_bias dc 0
+epd13 pd13_bias 0 vol='v(vcmt)'
+end13 nd13 0 vol='v(vcmt)'
+
 .nodeset v(vcm)={vdd/2} v(bbp)={vdd/2} v(bbn)={vdd/2}
 .nodeset v(xota.d1)=0.8 v(xota.d2)=0.8 v(xota.cmc)=0.8 v(vcmt)={vdd/2} v(vcmc)={vdd/2} v(vcmg)={vdd/2}
 
@@ -80,8 +98,14 @@ let on_re = real(i(vpon))
 let on_im = imag(i(vpon))
 let off_re = real(i(vpoff))
 let off_im = imag(i(vpoff))
+let none_re = real(i(vpd0))
+let none_im = imag(i(vpd0))
+let one_re = real(i(vpd1))
+let one_im = imag(i(vpd1))
+let all_re = real(i(vpd13))
+let all_im = imag(i(vpd13))
 set wr_singlescale
 set wr_vecnames
-wrdata response.txt frequency_hz ota_re ota_im feedback_re feedback_im input_re input_im coupling_re coupling_im gate_re gate_im on_re on_im off_re off_im
+wrdata response.txt frequency_hz ota_re ota_im feedback_re feedback_im input_re input_im coupling_re coupling_im gate_re gate_im on_re on_im off_re off_im none_re none_im one_re one_im all_re all_im
 .endc
 .end

@@ -1,4 +1,4 @@
-model_core: core stepped through codes 0 to 13 and back, with both sign edges at code 13
+model_core: core stepped through codes 0 to 13 and back with both sign edges at code 13, then sign edges at code 5 with the inputs offset
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .param dv=0.01
@@ -7,11 +7,22 @@ model_core: core stepped through codes 0 to 13 and back, with both sign edges at
 vsup vdd 0 {vdd}
 vlines vlines 0 {vdd}
 
-* clock through 50 ohm, the channel's clock buffer and local line
+* each copy on the channel's bond wire and decoupling
+rsupa vdd supplya 0.5
+lsupa supplya vdda 1n
+xdecapa vdda 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+rsupb vdd supplyb 0.5
+lsupb supplyb vddb 1n
+xdecapb vddb 0 sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+
+* clock through 50 ohm, and the channel's clock buffer and local line for each copy
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
-rclk clk_source clk 50
-xclock clk clk_local vdd 0 clock_buffer
-cwclk clk_local 0 40f
+rclka clk_source clka 50
+xclocka clka clk_locala vdda 0 clock_buffer
+cwclka clk_locala 0 40f
+rclkb clk_source clkb 50
+xclockb clkb clk_localb vddb 0 clock_buffer
+cwclkb clk_localb 0 40f
 
 * staircase table through the kit buffers
 acodes [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 dsign] codes
@@ -78,39 +89,50 @@ cws s vss 10f
 cwsb s_b vss 10f
 .ends
 
-* two copies on the same edges, so everything but the gate offset cancels in their difference
-xlinesa t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 tsign clk_local pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 sa sa_b vdd 0 lines
-xlinesb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 tsign clk_local pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nb10 nb11 nb12 sb sb_b vdd 0 lines
-xcorea ga inpa inna pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 sa sa_b vdd 0 core
-xcoreb gb inpb innb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nb10 nb11 nb12 sb sb_b vdd 0 core
+* two copies on the same edges, so everything but the offsets cancels in their difference
+xlinesa t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 tsign clk_locala pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 sa sa_b vdda 0 lines
+xlinesb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 tsign clk_localb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nb10 nb11 nb12 sb sb_b vddb 0 lines
+xcorea ga inpa inna pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 sa sa_b vdda 0 core
+xcoreb gb inpb innb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nb10 nb11 nb12 sb sb_b vddb 0 core
 
 * gates either side of the trip point, the offset ramped in over the first code-0 cycle
-* so that the charge it takes gives the gate load at code 0
+* so that the charge it takes gives the gate load at code 0, and out again before the
+* sign edges at code 5
 xreplica vcm vcm vdd 0 vdd 0 slice
-vramp ramp 0 pwl(0 0 1n 0 3n 1)
+vramp ramp 0 pwl(0 0 1n 0 3n 1 151n 1 153n 0)
 ega ga_source 0 vol='v(vcm)+dv*v(ramp)'
 egb gb_source 0 vol='v(vcm)-dv*v(ramp)'
 vga ga_source ga 0
 vgb gb_source gb 0
 
-* baseband inputs held at vcm through the current sensors
-esense held 0 vol='v(vcm)'
-vpa inpa held 0
-vna inna held 0
-vpb inpb held 0
-vnb innb held 0
+* baseband inputs held through the current sensors: at vcm, then offset alike for the
+* sign edges from 160 ns, and in opposite directions for those from 190 ns
+vcommon common 0 pwl(0 0 151n 0 153n {dv} 181n {dv} 183n 0)
+vdifferential differential 0 pwl(0 0 181n 0 183n {dv})
+epa heldpa 0 vol='v(vcm)+v(common)+v(differential)'
+ena heldna 0 vol='v(vcm)+v(common)-v(differential)'
+epb heldpb 0 vol='v(vcm)-v(common)-v(differential)'
+enb heldnb 0 vol='v(vcm)-v(common)+v(differential)'
+vpa inpa heldpa 0
+vna inna heldna 0
+vpb inpb heldpb 0
+vnb innb heldnb 0
 
 .control
 set num_threads=1
-save i(vpa) i(vna) i(vpb) i(vnb) i(vga) i(vgb) v(ramp)
-tran 0.1n 150n 0 0.1n
+save i(vpa) i(vna) i(vpb) i(vnb) i(vga) i(vgb) v(ramp) v(common) v(differential)
+tran 0.1n 210n 0 0.1n
 let ia = i(vpa) - i(vna)
 let ib = i(vpb) - i(vnb)
 let gate_a = i(vga)
 let gate_b = i(vgb)
 let ramp = v(ramp)
+let p_difference = i(vpa) - i(vpb)
+let n_difference = i(vna) - i(vnb)
+let common = v(common)
+let differential = v(differential)
 set wr_singlescale
 set wr_vecnames
-wrdata core_record.txt ia ib gate_a gate_b ramp
+wrdata core_record.txt ia ib gate_a gate_b ramp p_difference n_difference common differential
 .endc
 .end

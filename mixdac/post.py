@@ -31,6 +31,8 @@ THREE_TONES = {"wanted": 6 * BIN, "third": 7 * BIN, "fifth": 4 * BIN}
 HARMONICS = {"wanted": 1, "third": 3, "fifth": 5}
 # the harmonic tones sit below their harmonics
 SIDES = {"wanted": 1, "third": -1, "fifth": -1}
+# every bench drives rf from this source resistance
+SOURCE_R = 50.0
 # the channel's retiming edge that takes the sequencer's first code: reset is
 # released at 10.1 ns, and the pipeline's five edges and its falling-edge
 # launch put code 0 on the edge at 37.5 ns

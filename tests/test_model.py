@@ -135,6 +135,42 @@ def gate_load_of(code):
     return 200e-15 + 25e-15 * code
 
 
+# charge that a sign edge hands to inp and inn per volt on them (F)
+EDGE_RISE = np.array([-500e-15, 520e-15, 700e-15, -650e-15])
+EDGE_FALL = np.array([-300e-15, 400e-15, 110e-15, -200e-15])
+SLICES = 125e-6
+
+
+def ramp_between(time, start, level):
+    return level * np.clip((time - start) / 2e-9, 0, 1)
+
+
+def edge_phase(time, record):
+    """The sign edges at code 5 with the inputs offset: each copy's units draw
+    SLICES times the offset from the input that x is on, and every edge hands
+    its charge over within 40 ps of the instant."""
+    common = ramp_between(time, 151e-9, core.GATE_OFFSET) - ramp_between(time, 181e-9, core.GATE_OFFSET)
+    differential = ramp_between(time, 181e-9, core.GATE_OFFSET)
+    inp, inn = 2 * (common + differential), 2 * (common - differential)
+    sign = np.zeros(len(time))
+    charge = {"p": np.zeros(len(time)), "n": np.zeros(len(time))}
+    for cycle in range(len(core.PLAN), len(core.SCHEDULE)):
+        (_, last_sign), (_, now) = core.SCHEDULE[cycle - 1], core.SCHEDULE[cycle]
+        if now == last_sign:
+            continue
+        instant = core.edge_of_cycle(cycle) + (SIGN_RISE if now else SIGN_FALL)
+        sign = np.where(time > instant, now, sign)
+        at = np.argmin(np.abs(time - instant))
+        matrix = EDGE_RISE if now else EDGE_FALL
+        pulse = np.clip((time - instant) / 40e-12, 0, 1)
+        charge["p"] += pulse * (matrix[0] * inp[at] + matrix[1] * inn[at])
+        charge["n"] += pulse * (matrix[2] * inp[at] + matrix[3] * inn[at])
+    record["common"], record["differential"] = common, differential
+    record["p_difference"] = -SLICES * inp * (sign == 0) + np.gradient(charge["p"], time)
+    record["n_difference"] = -SLICES * inn * (sign == 1) + np.gradient(charge["n"], time)
+    return record
+
+
 def core_record(stop=core.STOP, step=2e-12):
     """A record of the core bench: linear edges centred on their delays, a common
     current in both copies, and the gate charge stepping with the code."""
@@ -156,12 +192,12 @@ def core_record(stop=core.STOP, step=2e-12):
         share = np.clip((time - edge - delay) / RAMP + 0.5, 0, 1)
         level += np.where(time > edge, (after - before) * share, 0)
         load += np.where(time > edge, (gate_load_of(code) - gate_load_of(last_code)) * share, 0)
-    ramp = np.clip((time - 1e-9) / 2e-9, 0, 1)
+    ramp = ramp_between(time, 1e-9, 1.0) - ramp_between(time, 151e-9, 1.0)
     charge = 2 * core.GATE_OFFSET * ramp * load
     gate = np.gradient(charge, time)
     common = 30e-6 * np.sin(2 * math.pi * 75e6 * time)
-    return {"time": time, "ia": common + level * core.GATE_OFFSET, "ib": common - level * core.GATE_OFFSET,
-            "gate_a": common + gate / 2, "gate_b": common - gate / 2, "ramp": ramp}
+    return edge_phase(time, {"time": time, "ia": common + level * core.GATE_OFFSET, "ib": common - level * core.GATE_OFFSET,
+                             "gate_a": common + gate / 2, "gate_b": common - gate / 2, "ramp": ramp})
 
 
 def test_core_fit_known_answer():
@@ -174,6 +210,22 @@ def test_core_fit_known_answer():
     assert fit.delay_off == pytest.approx(DELAY_OFF, abs=0.5e-12)
     assert fit.sign_rise == pytest.approx(SIGN_RISE, abs=0.5e-12)
     assert fit.sign_fall == pytest.approx(SIGN_FALL, abs=0.5e-12)
+    assert fit.edge_rise == pytest.approx(EDGE_RISE, abs=2e-15)
+    assert fit.edge_fall == pytest.approx(EDGE_FALL, abs=2e-15)
+
+
+def test_edge_charges_need_one_offset_at_a_time():
+    record = core_record()
+    record["differential"] = record["differential"] + 0.5 * record["common"]
+    with pytest.raises(RecordError, match="common offset alone"):
+        core.fit(record)
+
+
+def test_edge_charges_need_the_gate_offset_removed():
+    record = core_record()
+    record["ramp"] = np.clip((record["time"] - 1e-9) / 2e-9, 0, 1)
+    with pytest.raises(RecordError, match="not removed"):
+        core.fit(record)
 
 
 def test_core_record_that_ends_early_fails():
@@ -204,12 +256,13 @@ def test_staircase_table():
     assert lines[2].startswith("2500p 0s")
     assert lines[3] == "7500p 1s " + " ".join(["0s"] * LINES)
     assert lines[2 + LINES + 1].split()[1:] == ["1s"] * LINES + ["1s"]
-    assert len(lines) == 2 + len(core.PLAN)
+    assert len(lines) == 2 + len(core.SCHEDULE)
 
 
 def test_garbled_core_record_fails(tmp_path):
     path = tmp_path / "record.txt"
-    path.write_text(" time ia ib gate_a gate_b ramp\n 0 1 2 3 4 5\n 1e-9 1 2 x 4 5\n")
+    path.write_text(" time ia ib gate_a gate_b ramp p_difference n_difference common differential\n"
+                    " 0 1 2 3 4 5 6 7 8 9\n 1e-9 1 2 x 4 5 6 7 8 9\n")
     with pytest.raises(RecordError):
         core.read(path)
 
@@ -228,6 +281,8 @@ def test_baseband_fit_of_a_known_ac_run():
     assert fit.gate_stray == pytest.approx(50e-15, rel=1e-2)
     assert fit.switch_on == pytest.approx(30, rel=1e-4)
     assert fit.slice_gds == pytest.approx(40e-6, rel=1e-4)
+    assert fit.x_coupling == pytest.approx(30e-15, rel=1e-3)
+    assert fit.gate_delay == pytest.approx(25e-12, rel=1e-3)
 
 
 def ac_record(gain=500.0, pole1=2 * math.pi * 50e3, pole2=0.0):
@@ -243,6 +298,9 @@ def ac_record(gain=500.0, pole1=2 * math.pi * 50e3, pole2=0.0):
         "gate": -(1 / 12e3 + 1j * omega * 60.03e-12),
         "on": -1 / (40 + 1 / (13 * 25e-6)) + 0 * omega,
         "off": -1 / 80 + 0 * omega,
+        "none": 1j * omega * 30e-15,
+        "one": -0.8e-3 * np.exp(-1j * omega * 25e-12) + 1j * omega * 30e-15,
+        "all": -10.4e-3 * np.exp(-1j * omega * 25e-12) + 1j * omega * 30e-15,
     }
     for name, values in parts.items():
         record[f"{name}_re"], record[f"{name}_im"] = np.real(values), np.imag(values)
@@ -268,6 +326,22 @@ def test_ota_that_two_poles_cannot_follow_fails():
     ota = (record["ota_re"] + 1j * record["ota_im"]) / (1 + s / 5 + s ** 2)
     record["ota_re"], record["ota_im"] = ota.real, ota.imag
     with pytest.raises(RecordError, match="two poles miss"):
+        baseband.fit(record)
+
+
+def test_delays_that_disagree_fail():
+    record = ac_record()
+    frequency = record["frequency_hz"]
+    one = -0.8e-3 * np.exp(-2j * math.pi * frequency * 80e-12) + 2j * math.pi * frequency * 30e-15
+    record["one_re"], record["one_im"] = one.real, one.imag
+    with pytest.raises(RecordError, match="delay"):
+        baseband.fit(record)
+
+
+def test_coupling_of_the_wrong_sign_fails():
+    record = ac_record()
+    record["none_im"] = -record["none_im"]
+    with pytest.raises(RecordError):
         baseband.fit(record)
 
 
@@ -467,6 +541,38 @@ def test_unit_edges_move_the_gain_their_own_way(model, edge):
     ideal = expected(parameters, budget.lo_wave(codes, signs), plan)
     assert abs(want["gain_db"] - ideal["gain_db"]) > 0.1
     assert result["gain_db"] == pytest.approx(want["gain_db"], abs=0.01)
+
+
+def test_gate_coupling_to_x_converts_through_the_sign(model):
+    # C dv_g/dt reaches the inputs through the commutator alone, so each tone
+    # converts through the sign wave's harmonics beside the staircase's. the
+    # units lag the sign by 1 ns, which turns the two terms against each other.
+    coupling, lag = 2e-12, 1e-9
+    parameters = ideal_parameters(x_coupling=coupling, delay_on=[lag] * LINES, delay_off=[lag] * LINES)
+    plan = rnm.Plan([8192])
+    result = run_model(model, parameters, plan)[8192]
+    codes, signs = sequence.play(8192, 8)
+    staircase = budget.lo_wave(codes, signs, rise=np.full(LINES, lag), fall=np.full(LINES, lag),
+                               frequency=rnm.lo_frequency(8192))
+    sign = budget.lo_wave(np.full(len(codes), LINES), signs, frequency=rnm.lo_frequency(8192))
+    levels = {}
+    for harmonic, offset, _ in plan.tones:
+        # a tone at h LO + offset reaches the offset through the coefficient of order -h
+        omega = 2 * math.pi * (harmonic * rnm.lo_frequency(8192) + offset)
+        conversion = (-1e-3 * budget.harmonic(*staircase, -harmonic)
+                      + 1j * omega * coupling * budget.harmonic(*sign, -harmonic) / LINES)
+        levels[harmonic] = abs(conversion) * stage(offset, parameters)
+    assert 20 * math.log10(levels[1] / levels[5]) < 35
+    assert result["hr3_db"] == pytest.approx(20 * math.log10(levels[1] / levels[3]), abs=0.3)
+    assert result["hr5_db"] == pytest.approx(20 * math.log10(levels[1] / levels[5]), abs=0.3)
+
+
+def test_gate_delay_turns_every_tone_alike(model):
+    plan = rnm.Plan([8192])
+    plain = run_model(model, ideal_parameters(), plan, "plain")[8192]
+    late = run_model(model, ideal_parameters(gate_delay=30e-12), plan, "late")[8192]
+    for figure in ("gain_db", "hr3_db", "hr5_db"):
+        assert late[figure] == pytest.approx(plain[figure], abs=0.02)
 
 
 def test_slice_conductance_costs_most_at_the_low_end(model):

@@ -13,12 +13,12 @@ from mixdac import floor, post
 from mixdac.model import baseband, core, rnm, spice
 from mixdac.post import RecordError
 
-USAGE = "usage: python3 -m mixdac.model {lo_sweep|mix13|mix5}"
+USAGE = "usage: python3 -m mixdac.model {lo_sweep|mix13|mix5|mix25}"
 
 SWEEP_WORDS = np.unique(np.round(np.linspace(1638, 8192, 64)).astype(int)).tolist()
 SWEEP_CURVE = "lo_sweep.csv"
 # the transistor decks' words, as their word tables set them
-WORDS = {"mix13": 4443, "mix5": 1638}
+WORDS = {"mix13": 4443, "mix5": 1638, "mix25": 8192}
 
 
 @contextmanager
@@ -92,6 +92,11 @@ def parameters(core_fit, baseband_fit):
         ota_gain=baseband_fit.ota_gain,
         ota_pole1=baseband_fit.ota_pole1,
         ota_pole2=baseband_fit.ota_pole2,
+        source_r=post.SOURCE_R,
+        gate_delay=baseband_fit.gate_delay,
+        x_coupling=baseband_fit.x_coupling,
+        edge_rise=core_fit.edge_rise,
+        edge_fall=core_fit.edge_fall,
     )
 
 
@@ -216,7 +221,15 @@ def mix5():
     return transistors | errors | blocks
 
 
-COMMANDS = {"lo_sweep": lo_sweep, "mix13": mix13, "mix5": mix5}
+def mix25():
+    transistors, model, blocks = compared("mix25")
+    errors = {f"model_{name}": value for name, value in model.items()}
+    for name in ("gain_db", "hr3_db", "hr5_db"):
+        errors[name.replace("_db", "_error_db")] = model[name] - transistors[name]
+    return transistors | errors | blocks
+
+
+COMMANDS = {"lo_sweep": lo_sweep, "mix13": mix13, "mix5": mix5, "mix25": mix25}
 
 
 def main(argv=None):

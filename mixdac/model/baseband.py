@@ -8,7 +8,7 @@ from mixdac.model.spice import read_table
 from mixdac.post import RecordError
 
 UNITS_ON = 13
-RESPONSES = ("ota", "feedback", "input", "coupling", "gate", "on", "off")
+RESPONSES = ("ota", "feedback", "input", "coupling", "gate", "on", "off", "none", "one", "all")
 COLUMNS = ("frequency_hz",) + tuple(f"{name}_{part}" for name in RESPONSES for part in ("re", "im"))
 
 # the ota is fitted up to here, past the band of the lo harmonics that matter
@@ -16,6 +16,8 @@ OTA_BAND = (1e3, 100e6)
 # a second pole is kept within what the model's 50 ps step integrates
 HIGHEST_POLE = 2 * math.pi * 1e9
 PASSIVE_BAND = (100e3, 10e6)
+# the gate-to-current delay is read over the lo harmonics that the model carries
+DELAY_BAND = (10e6, 200e6)
 # one pole is kept when it is this close to the data in magnitude (dB) and
 # phase (degrees), and two poles must come this close
 ONE_POLE = (0.3, 3.0)
@@ -36,6 +38,8 @@ class BasebandFit:
     gate_stray: float
     slice_gds: float
     switch_on: float
+    gate_delay: float     # gate to the units' current (s)
+    x_coupling: float     # gate to x with no unit on (F)
 
 
 def read(path):
@@ -101,6 +105,18 @@ def _conductance_and_capacitance(frequency, admittance, band=PASSIVE_BAND):
     return float(np.mean(values.real)), capacitance
 
 
+def delay(frequency, transconductance, band=DELAY_BAND):
+    """Delay of a transconductance, from its phase against its lowest-frequency value."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise RecordError("the ac record holds too few points in the delay's band")
+    if not abs(transconductance[0]) > 0:
+        raise RecordError("a gate transconductance run reads no current")
+    omega = 2 * math.pi * frequency[inside]
+    phase = np.unwrap(np.angle(transconductance[inside] / transconductance[0]))
+    return float(-np.sum(omega * phase) / np.sum(omega ** 2))
+
+
 def fit(record, units=UNITS_ON):
     frequency, data = responses(record)
     gain, pole1, pole2, error_db, error_deg = fit_ota(frequency, data["ota"])
@@ -119,15 +135,23 @@ def fit(record, units=UNITS_ON):
         raise RecordError("the slice conductance runs read no conductance")
     switch_on = 0.5 / off.real
     slices = 1 / (1 / on - switch_on)
+
+    # gate to x: a coupling that every unit has, and the on units' delayed current
+    _, x_coupling = _conductance_and_capacitance(frequency, data["none"], DELAY_BAND)
+    first, last = (delay(frequency, data[name] - data["none"]) for name in ("one", "all"))
     result = BasebandFit(
         ota_gain=gain, ota_pole1=pole1, ota_pole2=pole2, ota_error_db=error_db, ota_error_deg=error_deg,
         feedback_r=1 / conductance, feedback_c=feedback_c, input_c=both - feedback_c,
         coupling=coupling, gate_stray=gate - coupling,
-        slice_gds=slices.real / units, switch_on=switch_on,
+        slice_gds=slices.real / units, switch_on=switch_on, gate_delay=(first + last) / 2, x_coupling=x_coupling,
     )
     for name in ("feedback_r", "feedback_c", "input_c", "coupling", "slice_gds", "switch_on"):
         if not getattr(result, name) > 0:
             raise RecordError(f"the fitted {name} is {getattr(result, name):.4g}, not positive")
+    if not 0 < first < 0.5e-9 or not 0 < last < 0.5e-9 or abs(first - last) > 0.5 * max(first, last):
+        raise RecordError(f"the gate-to-current delay reads {first:.4g} s with one unit and {last:.4g} s with all on")
+    if not x_coupling > 0:
+        raise RecordError(f"the gate's coupling to x fits as {x_coupling:.4g} F")
     if result.gate_stray < 0:
         raise RecordError(f"the gate's load outside the core fits as {result.gate_stray:.4g} F, below zero")
     return result

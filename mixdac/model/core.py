@@ -7,7 +7,7 @@ from mixdac.post import RecordError, read_record
 
 PERIOD = 5e-9
 GATE_OFFSET = 10e-3
-COLUMNS = ("time", "ia", "ib", "gate_a", "gate_b", "ramp")
+COLUMNS = ("time", "ia", "ib", "gate_a", "gate_b", "ramp", "p_difference", "n_difference", "common", "differential")
 LINES = sequence.LINES
 
 # (code, sign) of each sequencer cycle, taken by the retiming flip-flops one
@@ -15,7 +15,13 @@ LINES = sequence.LINES
 # and down again
 PLAN = ([(0, 0)] + [(code, 0) for code in range(1, LINES + 1)] + [(LINES, 1), (LINES, 0)]
         + [(code, 0) for code in range(LINES - 1, -1, -1)])
-STOP = (len(PLAN) + 1) * PERIOD
+
+# then sign edges at code 5, first with both inputs offset alike and then in
+# opposite directions, each offset ramped in within a cycle of its own
+EDGE_PLAN = [(5, 0), (5, 0)] + [(5, 1), (5, 0)] * 2 + [(5, 0), (5, 0)] + [(5, 1), (5, 0)] * 2
+SCHEDULE = PLAN + EDGE_PLAN
+EDGE_PHASES = {"common": range(len(PLAN) + 2, len(PLAN) + 6), "differential": range(len(PLAN) + 8, len(PLAN) + 12)}
+STOP = (len(SCHEDULE) + 1) * PERIOD
 
 # share of a clock period at its end over which a level is read
 SETTLED = 0.3
@@ -30,9 +36,11 @@ class CoreFit:
     sign_rise: float             # sign edge delays (s)
     sign_fall: float
     path_ratio: float            # G at code 13 with sign 1 over G with sign 0
+    edge_rise: np.ndarray        # charge into inp and inn at a sign edge per volt on them (F),
+    edge_fall: np.ndarray        # in the order inp from inp, inp from inn, inn from inp, inn from inn
 
 
-def table_lines(plan=PLAN, period=PERIOD):
+def table_lines(plan=SCHEDULE, period=PERIOD):
     """A d_source table that changes its lines half a period after each rising clock edge."""
     names = [f"therm{line}" for line in range(LINES)] + ["sign"]
     half = round(period * 1e12) // 2
@@ -73,10 +81,55 @@ def step_instant(time, values, edge, before, after, period=PERIOD):
     return stop - (area - before * period) / (after - before) - edge
 
 
-def fit(record, plan=PLAN, period=PERIOD, offset=GATE_OFFSET):
-    """Per-code conductance, gate load and edge delays from the core bench's record."""
+def edge_charges(record, sign_rise, sign_fall, plan=SCHEDULE, phases=EDGE_PHASES, period=PERIOD):
+    """Charge that a sign edge hands to inp and inn per volt on them, rising and falling.
+
+    Each input's current steps where the sign edge moves the units' current; the
+    charge beyond that step, over the clock period that starts at the edge, is the
+    edge's own. The common offset puts the same voltage on both inputs and the
+    differential one opposite voltages, which separates the two columns of each row.
+    """
     time = record["time"]
-    if time[-1] < edge_of_cycle(len(plan) - 1, period) + period * (1 - 1e-6):
+    per_volt = {}
+    for phase, cycles in phases.items():
+        # the two copies' offsets are opposite, so their difference sees twice the offset
+        excitation = {name: 2 * _level(time, record[name], edge_of_cycle(cycles[0], period), period)
+                      for name in ("common", "differential")}
+        other = "differential" if phase == "common" else "common"
+        if not abs(excitation[phase]) > 0 or abs(excitation[other]) > 1e-6 * abs(excitation[phase]):
+            raise RecordError(f"the inputs do not hold the {phase} offset alone in its sign edges")
+        ramp = _level(time, record["ramp"], edge_of_cycle(cycles[0], period), period)
+        if abs(ramp) > 1e-6:
+            raise RecordError("the gate offset is not removed before the sign edges at code 5")
+        for cycle in cycles:
+            (last_code, last_sign), (code, sign) = plan[cycle - 1], plan[cycle]
+            if code != last_code or sign == last_sign:
+                raise RecordError(f"cycle {cycle} of the plan is not a sign edge")
+            edge = edge_of_cycle(cycle, period)
+            instant = sign_rise if sign else sign_fall
+            for node in ("p", "n"):
+                current = record[f"{node}_difference"]
+                before = _level(time, current, edge - period, period)
+                after = _level(time, current, edge, period)
+                charge = _integral(time, current, edge, edge + period) - before * instant - after * (period - instant)
+                per_volt.setdefault(("rise" if sign else "fall", node, phase), []).append(charge / excitation[phase])
+
+    matrices = {}
+    for direction in ("rise", "fall"):
+        rows = []
+        for node in ("p", "n"):
+            common = np.mean(per_volt[(direction, node, "common")])
+            differential = np.mean(per_volt[(direction, node, "differential")])
+            # common: v_p = v_n = v; differential: v_p = v, v_n = -v
+            rows += [(common + differential) / 2, (common - differential) / 2]
+        matrices[direction] = np.array(rows)
+    return matrices["rise"], matrices["fall"]
+
+
+def fit(record, plan=PLAN, period=PERIOD, offset=GATE_OFFSET):
+    """Per-code conductance, gate load, edge delays and sign-edge charges from the core bench's record."""
+    time = record["time"]
+    if time[-1] < edge_of_cycle(len(SCHEDULE) - 1, period) + period * (1 - 1e-6):
         raise RecordError(f"the core record ends at {time[-1]:.4g} s, before the plan does")
     conductance = (record["ia"] - record["ib"]) / (2 * offset)
     charge = np.concatenate([[0.0], np.cumsum(0.5 * (record["gate_a"][1:] + record["gate_a"][:-1]
@@ -126,6 +179,7 @@ def fit(record, plan=PLAN, period=PERIOD, offset=GATE_OFFSET):
     ratio = float(np.mean(sign_one) / plain[LINES])
     if not -1.5 < ratio < -0.5:
         raise RecordError(f"sign 1 gives {ratio:.3f} times the sign-0 conductance at code 13, not about -1")
+    edge_rise, edge_fall = edge_charges(record, sign_edges[1], sign_edges[0], period=period)
     return CoreFit(
         conductance=plain * (1 - ratio) / 2,
         gate_load=np.array([np.mean(loads_seen[code]) for code in range(LINES + 1)]),
@@ -134,6 +188,8 @@ def fit(record, plan=PLAN, period=PERIOD, offset=GATE_OFFSET):
         sign_rise=sign_edges[1],
         sign_fall=sign_edges[0],
         path_ratio=ratio,
+        edge_rise=edge_rise,
+        edge_fall=edge_fall,
     )
 
 

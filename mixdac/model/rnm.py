@@ -34,9 +34,15 @@ class Parameters:
     ota_gain: float
     ota_pole1: float             # rad/s
     ota_pole2: float = 0.0       # rad/s, 0 for a single pole
+    gate_delay: float = 0.0      # gate to the units' current (s)
+    x_coupling: float = 0.0      # gate to x, every unit (F)
+    edge_rise: list = field(default_factory=lambda: [0.0] * 4)   # charge per volt at a sign edge (F)
+    edge_fall: list = field(default_factory=lambda: [0.0] * 4)
+    source_r: float = 0.0        # rf source resistance (ohm)
 
     def check(self):
-        lengths = {"conductance": LINES + 1, "gate_load": LINES + 1, "delay_on": LINES, "delay_off": LINES}
+        lengths = {"conductance": LINES + 1, "gate_load": LINES + 1, "delay_on": LINES, "delay_off": LINES,
+                   "edge_rise": 4, "edge_fall": 4}
         for name, length in lengths.items():
             values = np.asarray(getattr(self, name), dtype=float)
             if values.shape != (length,):
