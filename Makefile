@@ -86,10 +86,16 @@ crossed: tables rtl layout extracted
 	    signoff sim benches/extra.toml $$bench --corner $$corner; done; done; \
 	  signoff sim benches/extra.toml mix13 --corner ss_cold_rc_low ) 2>&1 | tee runs/crossed.txt
 
-# mix25 variants of the design review's stagger and tone-level cases
-stagger: tables rtl layout extracted
+# mix25 variants of the design review's stagger and tone-level cases; the
+# stagger case, whose bar is under the solver's error at CI's tolerance, also
+# runs at reltol 2.5e-4
+stagger: tables rtl layout extracted build/variants/mix25_stagger_reltol_2.5e-4.sp
 	mkdir -p runs
-	signoff sim benches/extra.toml mix25_stagger --corner tt 2>&1 | tee runs/mix25_stagger_tt.txt
+	signoff sim benches/extra.toml mix25_stagger mix25_stagger_reltol_2p5e-4 --corner tt -j 2 2>&1 | tee runs/mix25_stagger_tt.txt
+
+build/variants/mix25_stagger_reltol_2.5e-4.sp: benches/mix25_stagger.sp
+	@mkdir -p build/variants
+	sed -e '$(RELATIVE)' -e '$(call OPTION,reltol=2.5e-4)' $< > $@
 
 tone-level: tables rtl layout extracted
 	mkdir -p runs

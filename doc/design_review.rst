@@ -348,11 +348,14 @@ ff_cold. Its findings keep the names R4-1 to R4-8.
        at ideal sources.
      - serious
      - mix13 and mix5 run the transistor deck and the model on one plan with
-       one reader; the parameter benches are not yet driven as the channel
-       drives them.
-     - rows model_gain (mix13, within 0.08 dB) and hr3_model_5m and
-       hr5_model_5m (mix5 at ff_cold, +0.42 and -0.20 dB, once the model's
-       tones were aligned with the benches' first code); pending
+       one reader; the core bench clocks and supplies each copy as the
+       channel does, and the model gained the gate's coupling to x, the
+       units' gate delay, the charge that a sign edge hands between the
+       inputs and the rf source (design notes, "The model's rejection at a
+       25 MHz LO").
+     - rows model_gain (mix13) and hr3_model_5m and hr5_model_5m (mix5 at
+       ff_cold); ``make model-hr25`` (``runs/model_hr25.txt``): HR3 within
+       0.7 dB at every corner, HR5 3.3 to 6.2 dB high; pending
        ``model-hr25``.
    * - R4-5
      - Weight compression was held at ff_cold alone, into an ideal short;

@@ -139,8 +139,9 @@ every change of the word, and a quarter-wave table of round(13 sin) and a
 thermometer decoder turn it into the 13 code lines and the sign, launched on
 the falling clock edge. Every channel bench runs it in Icarus through ngspice's
 d_cosim. A real-number model of the channel (`model/`), whose unit weights,
-delays, gate load, slice conductance and baseband stage come from short block
-runs at the same corner, carries the rejection across the band.
+delays, gate load, sign-edge charges, slice conductance, gate coupling and
+baseband stage come from short block runs at the same corner, carries the
+rejection across the band.
 
 ## Layout
 
@@ -198,8 +199,9 @@ Runs made outside CI, each recorded in `runs/`:
 | `make spurs` | the sequence's largest close-in lines near LO, 3 LO and 5 LO over the 64 words of the band-wide row |
 | `make leakage` | the LO leakage at the rf pin into a quiet 50 ohm source, 1st to 5th harmonic, at the 6.78 and 13.56 MHz channels and at 25 MHz, at tt |
 | `make iref-late` | the start-up bench with iref arriving 2 us after the supply ramp, at ss_cold and ff_cold |
+| `make model-hr25` | mix25's transistor deck and the model at tt, ss_cold, ss_hot and ff_cold, on one plan with one reader |
 | `make crossed` | stability, driver timing and core benches at sf, fs, ff at 125 C and 1.62 V, ss at -40 C with res and cap low, ff at -40 C with res and cap high, and mix13 at the second of those |
-| `make stagger` | mix25 at tt with the code lines spread over 1 ns and rising changes 150 ps late |
+| `make stagger` | mix25 at tt with the code lines spread over 1 ns and rising changes 150 ps late, at CI's tolerance and at reltol 2.5e-4 |
 | `make tone-level` | mix25 at tt and ss_hot with tones of 20 mV |
 | `make mix5` | mix5 (transistors and model) at ff_cold |
 | `make retune` | the 13.56 MHz channel at tt after a retune from 25 MHz without reset, beside mix13 |

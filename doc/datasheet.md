@@ -141,9 +141,10 @@ one point for each 125 kHz bin. The wanted tone (LO + 750 kHz) lands at
 750 kHz, the third-harmonic tone (3 LO - 875 kHz) at 875 kHz and the
 fifth-harmonic tone (5 LO - 500 kHz) at 500 kHz, each 10 mV at the source.
 The rejection over the band comes from the model at tt, with its unit weights,
-delays and gate load from the extracted core's code steps and its slice
-conductance, commutator and baseband stage from short block runs at the same
-corner. The dotted line is the floor of the plan at each word, which the
+delays, gate load and the charge that each sign edge hands between the inputs
+from the extracted core's code steps, and its slice conductance, commutator,
+the gate's coupling to x and delay, and the baseband stage from short block
+runs at the same corner. The dotted line is the floor of the plan at each word, which the
 sequence's own close-in spurs set; near 6.6 MHz the model's figure lies on it.
 
 ## Tuning, clocking and reset
@@ -240,10 +241,10 @@ Every figure is untrimmed. The following are known and listed in
 
 - HR3 at a 5 MHz LO at ff_cold is 32.2 dB (30.7 to 34.2 dB within its floor), above the 28 dB of the band but
   under the 34 dB that the design aims for at the band edge.
-- The real-number model agrees with the transistors on gain at every corner and
-  on HR3 and HR5 at a 5 MHz LO at ff_cold, but reads HR5 at a 25 MHz LO higher
-  than the transistors at tt (51.1 against 48.7 dB). Its parameter benches
-  still hold g and the baseband inputs at ideal sources.
+- The real-number model agrees with the transistors on gain at every corner, on
+  HR3 and HR5 at a 5 MHz LO at ff_cold, and on HR3 at a 25 MHz LO within 0.7 dB
+  at every corner, but reads HR5 at a 25 MHz LO 3.3 to 6.2 dB higher
+  (`runs/model_hr25.txt`).
 - R_bias is 5.8 % of the front end's noise at the 6.78 MHz channel, against
   0.5 % at 25 MHz.
 - With the channel running and no signal, the LO's second harmonic reaches the

@@ -636,3 +636,72 @@ On the slice side, at 209 ohm, 34 dB needs the units' output conductance
 1.2 times lower, which longer inverter devices (L of 0.75 um) or a cascode
 within the 0.77 to 0.85 V that each side keeps at ss_cold would give. Neither
 was built, and the band edge stays pending against the 34 dB target.
+
+## The model's rejection at a 25 MHz LO
+
+The model read HR5 at a 25 MHz LO 1.9 to 3.3 dB higher than mix25 at the four
+corners of the clean-clone run of ad83904, while its block benches held g at
+an ideal source and the baseband inputs at an ideal vcm, and clocked both core
+copies from one buffer. `make model-hr25` now runs mix25's transistor deck and
+the model at every corner on one plan with one reader (`runs/model_hr25.txt`).
+
+Four terms that the channel has and the model lacked were measured and added
+(commit 0840f6f):
+
+- The gate couples to x by 32.6 fF at tt in every unit state (an AC run of the
+  core with no unit on). That current reaches the inputs through the
+  commutator alone, so each tone also converts through the sign wave's
+  harmonics. Once it is taken out, one unit and thirteen units both lag the
+  gate by 20 ps, where the raw phase read 62 and 23 ps.
+- A sign edge hands charge between the inputs. With the gate at vcm and the
+  inputs offset alike and then in opposite directions, a rising edge at tt
+  puts -583 fF v_p + 531 fF v_n into inp and 790 fF v_p - 740 fF v_n into
+  inn, and a falling one -333/422 and 121/-210 fF. x behind a conducting
+  switch reads 435 fF in AC, so the rest is the switches' channel charge and
+  their overlap at the rising edge.
+- The source's 50 ohm, against the 0.16 pF step of the gate's series load
+  between codes 5 and 12, turns the gate's phase at 125 MHz by 6 mrad, which
+  the model's capacitive divider left out.
+- The core bench now gives each copy the channel's clock buffer, bond wire and
+  decoupling. Every edge came about 50 ps earlier than with one buffer for
+  both copies, and the single-line delays now trend with the code (turn-on
+  461 to 447 ps and turn-off 462 to 475 ps over lines 0 to 12 at tt).
+
+Two parts of the channel's drive were left out of the core bench, each for a
+measured reason. Through C_ac from 50 ohm, the gate offset leaks away through
+R_bias with a charge about 40 times the gate charge that the bench reads, and
+in a trial bench with the self-bias the per-code conductance and the group
+edge instants agreed with the ideal drive within 0.02 % and 3.2 ps. Into the
+baseband stage, the offset's own common-mode current moved x, and the
+conductance reading fell 7 % over 100 ns.
+
+| Corner | HR3, transistors | HR3, model | HR5, transistors | HR5, model |
+|---|---|---|---|---|
+| tt | 45.42 | 45.47 | 48.67 | 54.91 |
+| ss_cold | 45.50 | 45.74 | 48.66 | 52.70 |
+| ss_hot | 42.70 | 42.96 | 44.47 | 47.75 |
+| ff_cold | 44.80 | 45.46 | 49.29 | 53.93 |
+
+HR3 now agrees within 0.7 dB at every corner (before, -1.0 to +1.3 dB), and the
+model's gain within 0.07 dB. The model's own step is fine enough: at 25 and
+10 ps in place of 50 ps its figures at tt moved by 0.01 dB or less. HR5 is 3.3 to 6.2 dB optimistic, more than
+before, whose closer figure came from terms missing on both sides. At 5 MHz,
+ff_cold the model reads 32.81 and 41.53 dB against 32.25 and 41.38 dB (trial
+on the mix5 record of ad83904's design).
+
+Trial runs on 0840f6f's circuits at tt, with decks that are not kept, place
+the rest of the HR5 error. A copy of the channel with zero-volt sources
+between the core and the baseband stage reads the commutated current's HR3 and
+HR5 as 45.48 and 48.41 dB, integrated on the simulator's own points, against
+45.42 and 48.75 dB at the output, so the baseband stage does not add it (read
+on the 50 ps grid the current gave 44.8 dB for both, because the sign edges'
+spikes are narrower than the grid). Folded over the LO period, the fifth
+tone's conversion of order -5 is 18.4 uS per volt in the transistors and
+8.7 uS in the model, with the difference spread over the sign and unit edges.
+The gate's tone in the running channel equals an AC run at a held code within
+0.1 %. Group and sign-dependent edge instants from a held bench that plays
+the 25 MHz codes moved the model's HR5 by -0.2 dB and its HR3 by +1.1 dB. The
+inputs carry 180 uV of the fifth tone at 500 kHz as common mode, against
+4 uV in the model, so the channel's two half periods convert the fifth
+harmonic differently, which the model's single set of edges cannot show. The
+row stays pending as `model-hr25`.

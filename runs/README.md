@@ -30,6 +30,7 @@ CSVs of ad83904 and that run's mix25 record at tt.
 | startup_tt_ss_cold.txt | `signoff sim signoff/channel.toml startup --corner C`, C = tt, ss_cold | cac73d5 |
 | stability_corners.txt | `signoff sim signoff/channel.toml stability --corner C`, C = tt, ss_cold, ss_hot, ff_cold | 3d08cf0 |
 | noise_tt.txt | `signoff sim signoff/channel.toml noise --corner tt` | 7be0632 |
+| model_hr25.txt | `make model-hr25` | 0840f6f |
 
 Every row of the crossed-corner run was met: the stability, driver-timing and
 core benches at sf, fs, ff at 125 C and 1.62 V, ss at -40 C and 1.62 V with res
@@ -63,3 +64,9 @@ The start-up bench feeds iref from a reference of its own that ramps with the
 supply. It settled in 0.716 us at tt and 0.95 us at ss_cold, with iref at
 10.23 and 9.98 uA. With iref arriving at 2.5 us, 1.5 us after the reset
 release, it settled in 2.91 us at ss_cold and 2.81 us at ff_cold.
+
+The model-hr25 run plays mix25's transistor deck and the model at tt,
+ss_cold, ss_hot and ff_cold on one plan and reads both with one reader. The
+model's gain lies within 0.07 dB and its HR3 within 0.7 dB of the transistors'
+at every corner; its HR5 lies 3.3 to 6.2 dB above them, and the target's
+rows are printed as missed.

@@ -7,7 +7,7 @@ Every file here is written by the project itself.
 | wrdata_record.sp | source deck, a small RC circuit that writes the mixing benches' vector names | |
 | wrdata_record.txt | `cd tests/cases && ngspice -b wrdata_record.sp > wrdata_record.log` (ngspice-45) | tests/test_post.py |
 | wrdata_record.log | the same command | tests/test_post.py |
-| model_ac.sp | source deck, an RC network with known values in the form of the baseband run | |
+| model_ac.sp | source deck, an RC network with known values in the form of the baseband run, and a delayed transconductance beside a gate-to-x capacitance | |
 | model_ac.txt, model_ac.log | `cd tests/cases && ngspice -b model_ac.sp > model_ac.log` (ngspice-45) | tests/test_model.py |
 | model_garbled_parameters.txt | a parameter file with a value that is not a number | tests/test_model.py |
 | model_deck/ | a small deck template, fixture, circuits, netlist and header for the model's deck writer | tests/test_model.py |
