@@ -213,23 +213,17 @@ def mix13():
                           "gain_error_db": model["gain_db"] - transistors["gain_db"]} | blocks
 
 
-def mix5():
-    transistors, model, blocks = compared("mix5")
+def rejection_errors(bench):
+    """Transistor figures of a three-tone bench, the model's, and the model's less the transistors'."""
+    transistors, model, blocks = compared(bench)
     errors = {f"model_{name}": value for name, value in model.items()}
     for name in ("gain_db", "hr3_db", "hr5_db"):
         errors[name.replace("_db", "_error_db")] = model[name] - transistors[name]
     return transistors | errors | blocks
 
 
-def mix25():
-    transistors, model, blocks = compared("mix25")
-    errors = {f"model_{name}": value for name, value in model.items()}
-    for name in ("gain_db", "hr3_db", "hr5_db"):
-        errors[name.replace("_db", "_error_db")] = model[name] - transistors[name]
-    return transistors | errors | blocks
-
-
-COMMANDS = {"lo_sweep": lo_sweep, "mix13": mix13, "mix5": mix5, "mix25": mix25}
+COMMANDS = {"lo_sweep": lo_sweep, "mix13": mix13, "mix5": lambda: rejection_errors("mix5"),
+            "mix25": lambda: rejection_errors("mix25")}
 
 
 def main(argv=None):
