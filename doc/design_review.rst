@@ -43,11 +43,12 @@ that covers it. Pending keys are listed in ``signoff/pending``.
      - serious
      - 14 identical retiming flip-flops on one local clock line in the
        channel.
-     - driver_timing at every corner; the staggered-line mix25 variant
-       (``make stagger``, ``runs/mix25_stagger_tt.txt``) read a gain within
-       0.01 dB and HR3 0.13 dB higher, but HR5 2.5 dB lower (43.5 against
-       46.0 dB) than mix25 at tt in the CI run of fcc9581, beyond the case's
-       0.3 dB; listed as a miss (``stagger``).
+     - driver_timing at every corner; the staggered-line mix25 variant at
+       reltol 2.5e-4 (``make stagger``, ``runs/mix25_stagger_tt.txt``, on
+       09ab0f2) read the gain within 0.01 dB of mix25 as CI runs it, and
+       HR3 0.09 dB higher and HR5 0.35 dB lower (48.32 against 48.67 dB)
+       than mix25 at the same tolerance in the accuracy runs of 4066e4c,
+       beyond the case's 0.3 dB; listed as a miss (``stagger``).
    * - DR4
      - The slices' own switching widens the 90-degree window by 90 to 110 ps
        at ss_hot.
@@ -92,11 +93,10 @@ that covers it. Pending keys are listed in ``signoff/pending``.
      - serious
      - C_bb at least 5 C_f, tones of 10 mV.
      - mix25 at every corner; the 20 mV variant (``make tone-level``,
-       ``runs/mix25_tone20_*.txt``) at tt read the gain 0.01 dB lower, HR3
-       0.02 dB and HR5 0.35 dB higher than with 10 mV in the CI run of
-       fcc9581. At ss_hot the gain moved 0.02 dB and
-       HR3 0.22 dB, but HR5 rose by 1.22 dB (41.06 against 39.84 dB), just
-       beyond the case's 1 dB; listed as a miss (``tone-level``).
+       ``runs/mix25_tone20_*.txt``, on 09ab0f2) read the gain within
+       0.01 dB, HR3 0.46 and 0.22 dB higher and HR5 0.62 dB lower and
+       0.05 dB lower than with 10 mV at tt and ss_hot in the CI run of
+       ad83904, within the case's 1 dB.
    * - DR10
      - At ss_cold x sits near 0.73 V, a PMOS switch there is off and
        complementary drive leaves both NMOS off for 70 to 90 ps.

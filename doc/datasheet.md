@@ -251,9 +251,10 @@ Every figure is untrimmed. The following are known and listed in
   rf pin at -70.1, -64.2 and -60.6 dBm at the 6.78 MHz, 13.56 MHz and 25 MHz
   words, and the fourth at -78.4 and -73.2 dBm at the two ISM words
   (`runs/leakage_tt.txt`). A second channel on the same pin will need -80 dBm.
-- The staggered code lines and the 20 mV tones moved HR5 beyond the design
-  review's cases in runs with the evenly spaced tone plan, whose own products
-  were on the rejection bins; neither has been run with the present plan.
+- With the code lines staggered over 1 ns, HR5 at tt reads 0.35 dB under the
+  channel as it runs, at a solver tolerance whose own error is under 0.1 dB
+  (`runs/mix25_stagger_tt.txt`), beyond the 0.3 dB that the design allows for
+  the sequencer's line skew.
 - rst_n and ftw are timed as outputs of a register on the sequencer's clock. A
   reset released asynchronously needs a synchroniser ahead of the sequencer.
 

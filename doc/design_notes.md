@@ -365,6 +365,14 @@ the window's start in one record, but no run has confirmed it. Neither
 variant's rows were missed (HR5 41.1 and 43.5 dB), and both cases stay listed
 as misses.
 
+Both variants were run again with the present tone plan on 09ab0f2's
+circuits. With 20 mV tones, HR3 rose by 0.46 and 0.22 dB and HR5 fell by 0.62
+and 0.05 dB at tt and ss_hot against mix25 in the clean-clone run of ad83904,
+within the case's 1 dB, so that case is closed. The staggered variant at
+reltol 2.5e-4 read HR3 0.09 dB higher and HR5 0.35 dB lower than mix25 at the
+same tolerance in the accuracy runs of 4066e4c (48.32 against 48.67 dB),
+0.05 dB beyond the case's 0.3 dB, so the stagger case stays listed.
+
 ## False operating point in the mismatch runs
 
 With the reset line, the bypass and the extracted core in the channel, the

@@ -10,8 +10,8 @@ CSVs of ad83904 and that run's mix25 record at tt.
 |---|---|---|
 | crossed.txt | `make crossed` | fcc9581, less the fixture's last operating-point starting values, which only mix13 uses |
 | mix5_ff_cold.txt | `make mix5` | fcc9581 |
-| mix25_stagger_tt.txt | `make stagger` | fcc9581 |
-| mix25_tone20_tt.txt, mix25_tone20_ss_hot.txt | `make tone-level` | fcc9581 |
+| mix25_stagger_tt.txt | `make stagger` | 09ab0f2 |
+| mix25_tone20_tt.txt, mix25_tone20_ss_hot.txt | `make tone-level` | 09ab0f2 |
 | mix25_ss_hot_mismatch.txt | `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | fcc9581 |
 | mix13_retune_tt.txt | `make retune` | 542b43a |
 | lo_sweep_tt.csv | the lo_sweep bench's curve with the plan's floors, copied from the clean-clone CI run of ad83904 (`build/signoff/channel/spec/lo_sweep/tt/lo_sweep.csv`); `make lo-sweep` writes the same file from a run of its own | ad83904 |
