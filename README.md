@@ -41,7 +41,7 @@ the end of its ramp.
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit ad83904,
+All figures come from one clean-clone run of `.ci/run` on commit 4cd0dae,
 which ran `signoff run` on `signoff/channel.toml` and on `signoff/core.toml`;
 both ended SIGNOFF PASS. The source column says what was simulated: the
 extracted core (every channel bench holds the drawn core from its extracted
@@ -71,8 +71,8 @@ it is exact.
 | OTA differential phase margin | at least 55 deg | 71.3 deg | ff_cold | 71.3 to 76.8 | extracted core | |
 | CMFB phase margin | at least 45 deg | 89.9 deg | ff_cold | 89.9 to 95.0 | extracted core | |
 | Start-up to within 10 mV | at most 100 us | 0.95 us | ss_cold | 0.65 to 0.95 | extracted core | |
-| HR3 or HR5 over 64 words, 5 to 25 MHz | at least 28 dB | 36.4 dB | 6.59 MHz | | model, tt | 30.7 dB and up (floor 37.1) |
-| Model gain less transistor gain, 13.56 MHz channel | within 1 dB | +0.08 dB | ff_cold | +0.04 to +0.08 | model against extracted core | |
+| HR3 or HR5 over 64 words, 5 to 25 MHz | at least 28 dB | 36.7 dB | 6.59 MHz | | model, tt | 30.8 dB and up (floor 37.1) |
+| Model gain less transistor gain, 13.56 MHz channel | within 1 dB | +0.06 dB | ff_cold | +0.02 to +0.06 | model against extracted core | |
 | Sequencer testbench failures | 0 | 0 | | 8369 cycles compared | RTL | |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | |
 | Sequencer clock period | at most 5 ns | 5 ns | | | routed block | |
@@ -83,10 +83,10 @@ it is exact.
 | DSB noise figure, 25 MHz, estimate from .noise (stretch) | at most 10 dB | 9.72 dB | tt | | extracted core | |
 | HR3, 5 MHz LO (project row) | at least 28 dB | 32.2 dB | ff_cold | | extracted core | 30.7 to 34.2 dB (floor 46.2) |
 | HR5, 5 MHz LO (project row) | at least 28 dB | 41.4 dB | ff_cold | | extracted core | 37.9 to 47.3 dB (floor 47.5) |
-| Model less transistors, HR3 and HR5 at 5 MHz (project rows) | within 1.5 dB | +0.42, -0.20 dB | ff_cold | | model against extracted core | |
+| Model less transistors, HR3 and HR5 at 5 MHz (project rows) | within 1.5 dB | +0.56, +0.15 dB | ff_cold | | model against extracted core | |
 | Switch on-resistance in place (project row) | at most 60 ohm | 50.8 ohm | ss_hot | 9.1 to 50.8 | extracted core | |
 | Weight compression G(12)/12 over G(5)/5 (project row) | at least 0.99 | 0.992 | ss_hot | 0.992 to 0.996 | extracted core | |
-| Gate attenuation step, code 12 over 5 (project row) | within 0.4 % | 0.31 % | ff_cold | 0.19 to 0.31 % | extracted core | |
+| Gate attenuation step, code 12 over 5 (project row) | within 0.4 % | 0.30 % | ff_cold | 0.19 to 0.30 % | extracted core | |
 | Unit pulse error (project row) | within 20 ps | 7.0 ps | ss_cold | 1.4 to 7.0 | schematic | |
 | Unit and sign edge spread (project row) | at most 40 ps | 18.5 ps | ss_hot | 7.8 to 18.5 | schematic | |
 | Commutator gap, rising and falling sign (project rows) | within 40 ps | 27.9 ps | ss_cold | 1.5 to 27.9 | schematic | |
@@ -98,36 +98,33 @@ it is exact.
 
 The core's own row, in `signoff/core.toml` at tt, ss_hot and ff_cold, is the
 worse of HR3 and HR5 of the core's conversion waveform at a 25 MHz LO, on the
-extracted layout: 46.6 dB at ss_hot (46.6 to 51.9, at least 34). DRC is clean in KLayout and Magic, LVS matches, and all four
-planted faults were caught: an x via left out of one unit (LVS), the CMFB
-inputs swapped (cmfb_pm), the slices' NMOS drawn and netlisted at 0.15 um
-(hr_band_model, 26.7 dB against 36.4 dB clean in a run of its own on
-b3429cc), and the carry reaching the accumulator's high half a cycle late
-(sequencer_failures).
+extracted layout: 46.6 dB at ss_hot (46.6 to 51.9, at least 34). DRC is
+clean in KLayout and Magic, LVS matches, and all four planted faults were
+caught: an x via left out of one unit (LVS), the CMFB inputs swapped
+(cmfb_pm), the slices' NMOS drawn and netlisted at 0.15 um (hr_band_model,
+26.9 dB against 36.7 dB clean), and the carry reaching the accumulator's high
+half a cycle late (sequencer_failures).
 
 | Bench | Runs | Time of one run | In all |
 |---|---|---|---|
-| mix25 | 4 corners and 8 mismatch samples | 8.0 to 11.7 min | 109 min |
-| mix5 (transistors and model) | 1 | 12.1 min | 12 min |
-| mix13 (transistors and model) | 4 | 2.0 to 3.1 min | 9 min |
-| startup | 4 | 1.6 to 2.0 min | 7 min |
-| weights | 4 | 0.7 to 1.0 min | 3 min |
-| flow | 1 | 2.2 min | 2 min |
-| lo_sweep | 1 | 0.7 min | 1 min |
+| mix25 | 4 corners and 8 mismatch samples | 8.6 to 12.0 min | 112 min |
+| mix5 (transistors and model) | 1 | 14.1 min | 14 min |
+| mix13 (transistors and model) | 4 | 2.5 to 3.9 min | 12 min |
+| startup | 4 | 1.7 to 2.4 min | 8 min |
+| weights | 4 | 0.8 to 1.2 min | 4 min |
+| flow | 1 | 2.5 min | 3 min |
+| lo_sweep | 1 | 1.1 min | 1 min |
 | noise, driver timing, stability, sequencer | 10 | under 0.2 min | 1 min |
 
-A second clean-clone run, of cd4591d (documents, records, hand-run tools and
-their tests on top of ad83904), gave the same figure in every row, both
-verdicts SIGNOFF PASS, and printed 146.7 CPU minutes (channel 145.0, core
-1.7) in 30 minutes, with 8 runs at once on an otherwise idle machine of 8
-cores; the times above are the wall times of that run. The run of ad83904
-shared the machine with up to eight other simulations, and printed 280.3 CPU
-minutes in 65 minutes for the same work, so the CPU figure depends on what
-else the machine carries. Each mixing run records 8.5 us against 3.7 us
-before, because the tone plan needs an 8 us window (see the datasheet's
-Measurement of rejection); the agreement bench, whose own transistor run mix13
-now carries, is gone, and the running channel's operating point no longer
-starts from a false state at ff_cold.
+The run printed 156.7 CPU minutes (channel 155.2, core 1.5) in 33 minutes,
+with 8 runs at once on an otherwise idle machine of 8 cores; the times above
+are its wall times. The CPU figure depends on what else the machine carries:
+the run of ad83904, which shared the machine with up to eight other
+simulations, printed 280.3 CPU minutes for the work that took 146.7 on an idle
+machine, of cd4591d. Against that run, the model's block runs, which now clock
+and supply each core copy as the channel does and add sign edges at code 5,
+lengthened mix13, mix5 and lo_sweep by 5.5 minutes in all, and mix25, which
+they do not touch, took 3 minutes more.
 
 Rows not met, and parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.

@@ -88,7 +88,7 @@ Every figure is the worst over the specification's corners (tt at 1.8 V and 27 C
 ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C, ff_cold at 1.98 V and
 -40 C, with resistors and capacitors at their matching extremes) or over the 8
 fixed-seed mismatch samples at tt, from the clean-clone CI run of commit
-ad83904. The source column says what was simulated: the extracted core (the
+4cd0dae. The source column says what was simulated: the extracted core (the
 channel with the drawn core extracted from its layout and every other block
 from its schematic), the schematic, or the model. Each rejection figure comes
 with the range that its plan's floor allows (see Measurement of rejection),
@@ -100,12 +100,12 @@ and the solver's own error of about 0.6 dB comes on top.
 | Fifth-harmonic rejection | 25 MHz LO | at least 34 dB | 44.5 dB (floor allows 43.1 to 46.1) | ss_hot | 44.5 to 49.3 | extracted core |
 | Third-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 43.2 dB (41.3 to 45.7) | sample 6 | 43.2 to 47.4 | extracted core |
 | Fifth-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 47.4 dB (45.5 to 49.7) | sample 6 | 47.4 to 50.8 | extracted core |
-| Harmonic rejection over the band | worse of HR3 and HR5, 64 words from 5 to 25 MHz, tt | at least 28 dB | 36.4 dB (floor 37.1 allows 30.7 and up) | 6.59 MHz | | model |
+| Harmonic rejection over the band | worse of HR3 and HR5, 64 words from 5 to 25 MHz, tt | at least 28 dB | 36.7 dB (floor 37.1 allows 30.8 and up) | 6.59 MHz | | model |
 | Conversion gain | 25 MHz LO, 50 ohm source open-circuit voltage to bbp - bbn | 12 to 24 dB | 15.4 dB | ss_cold | 15.4 to 19.7 | extracted core |
 | Conversion gain | 13.56 MHz channel (ftw 4443) | 12 to 24 dB | 15.6 dB | ss_cold | 15.6 to 19.8 | extracted core |
 | Conversion gain | 13.56 MHz channel, tt | 12 to 24 dB | 17.8 dB | tt | | extracted core |
-| Model against transistors | conversion gain, 13.56 MHz channel, one plan and one reader | within 1 dB | +0.08 dB | ff_cold | +0.04 to +0.08 | model, extracted core |
-| Model against transistors | HR3 and HR5, 5 MHz LO (project rows) | within 1.5 dB | +0.42, -0.20 dB | ff_cold | | model, extracted core |
+| Model against transistors | conversion gain, 13.56 MHz channel, one plan and one reader | within 1 dB | +0.06 dB | ff_cold | +0.02 to +0.06 | model, extracted core |
+| Model against transistors | HR3 and HR5, 5 MHz LO (project rows) | within 1.5 dB | +0.56, +0.15 dB | ff_cold | | model, extracted core |
 | Analog power | 25 MHz LO, tt, sequencer excluded | at most 12 mW | 4.70 mW | tt | | extracted core |
 | OTA differential phase margin | with feedback network and commutator load | at least 55 deg | 71.3 deg | ff_cold | 71.3 to 76.8 | extracted core |
 | CMFB phase margin | | at least 45 deg | 89.9 deg | ff_cold | 89.9 to 95.0 | extracted core |
@@ -117,7 +117,7 @@ and the solver's own error of about 0.6 dB comes on top.
 | x - vcm, mismatch | 8 samples at tt (project row) | within 100 mV | -16.7 mV | sample 1 | -16.7 to 0.5 | extracted core |
 | Commutator switch on-resistance | in place, into the baseband stage (project row) | at most 60 ohm | 50.8 ohm | ss_hot | 9.1 to 50.8 | extracted core |
 | Weight compression | G(12)/12 over G(5)/5 into the baseband stage (project row) | at least 0.99 | 0.992 | ss_hot | 0.992 to 0.996 | extracted core |
-| Gate attenuation step | k_in at code 12 over code 5 (project row) | within 0.4 % | 0.31 % | ff_cold | 0.19 to 0.31 % | extracted core |
+| Gate attenuation step | k_in at code 12 over code 5 (project row) | within 0.4 % | 0.30 % | ff_cold | 0.19 to 0.30 % | extracted core |
 | Unit pulse error | charge-equivalent, against the code period (project row) | within 20 ps | 7.0 ps | ss_cold | 1.4 to 7.0 | schematic |
 | Unit and sign edge spread | from the clock (project row) | at most 40 ps | 18.5 ps | ss_hot | 7.8 to 18.5 | schematic |
 | Commutator both-off time | sign rising and falling (project rows) | within 40 ps | 27.9 ps | ss_cold | 1.5 to 27.9 | schematic |

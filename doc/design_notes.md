@@ -694,8 +694,9 @@ HR3 now agrees within 0.7 dB at every corner (before, -1.0 to +1.3 dB), and the
 model's gain within 0.07 dB. The model's own step is fine enough: at 25 and
 10 ps in place of 50 ps its figures at tt moved by 0.01 dB or less. HR5 is 3.3 to 6.2 dB optimistic, more than
 before, whose closer figure came from terms missing on both sides. At 5 MHz,
-ff_cold the model reads 32.81 and 41.53 dB against 32.25 and 41.38 dB (trial
-on the mix5 record of ad83904's design).
+ff_cold the model's HR3 and HR5 lie +0.56 and +0.15 dB from the transistors'
+in the clean-clone run of 4cd0dae (before, +0.42 and -0.20 dB), and its
+worst rejection over the band at tt reads 36.7 against 36.4 dB.
 
 Trial runs on 0840f6f's circuits at tt, with decks that are not kept, place
 the rest of the HR5 error. A copy of the channel with zero-volt sources

@@ -4,7 +4,7 @@ Each text file is the output of a make target, run outside CI, as it
 printed it, and each CSV a copy of what a run wrote. Failures are kept as they
 came. The datasheet's curves (`doc/gain_corners.png`, `doc/rejection_band.png`,
 `doc/spectrum_25m.png`) are drawn by `python3 -m mixdac.plots` from the two
-CSVs of ad83904 and that run's mix25 record at tt.
+CSVs of 4cd0dae and that run's mix25 record at tt.
 
 | File | Made by | Circuits and benches of |
 |---|---|---|
@@ -14,7 +14,7 @@ CSVs of ad83904 and that run's mix25 record at tt.
 | mix25_tone20_tt.txt, mix25_tone20_ss_hot.txt | `make tone-level` | 09ab0f2 |
 | mix25_ss_hot_mismatch.txt | `signoff sim signoff/channel.toml mix25 --corner ss_hot --samples 8` | fcc9581 |
 | mix13_retune_tt.txt | `make retune` | 542b43a |
-| lo_sweep_tt.csv | the lo_sweep bench's curve with the plan's floors, copied from the clean-clone CI run of ad83904 (`build/signoff/channel/spec/lo_sweep/tt/lo_sweep.csv`); `make lo-sweep` writes the same file from a run of its own | ad83904 |
+| lo_sweep_tt.csv | the lo_sweep bench's curve with the plan's floors, copied from the clean-clone CI run of 4cd0dae (`build/signoff/channel/spec/lo_sweep/tt/lo_sweep.csv`); `make lo-sweep` writes the same file from a run of its own | 4cd0dae |
 | accuracy.txt | `make accuracy`: the convergence runs, and the inversions at reltol 2.5e-4 | d300fc5 (convergence), 4066e4c (inversions) |
 | spurs.md | `make spurs` | d300fc5 |
 | mix5_ff_cold_baseline.txt | `signoff sim signoff/channel.toml mix5 --corner ff_cold`, the 5.12 us plan | f58dcba |
@@ -23,7 +23,7 @@ CSVs of ad83904 and that run's mix25 record at tt.
 | mix5_ff_cold_attempt3_fit.txt | the same, stopped at the model's fit of the OTA | b84cb8e |
 | mix5_ff_cold_attempt3.txt | the same | 568184f |
 | mix25_tt_attempt3.txt | `signoff sim signoff/channel.toml mix25 --corner tt --samples 0` | 568184f |
-| signoff_values_ad83904.csv | signoff's `spec/values.csv` of the channel, copied from the clean-clone CI run of ad83904 | ad83904 |
+| signoff_values_4cd0dae.csv | signoff's `spec/values.csv` of the channel, copied from the clean-clone CI run of 4cd0dae | 4cd0dae |
 | leakage_tt.txt | `make leakage` | 1e13c38 |
 | leakage_6m78_tight_tt.txt | `signoff sim benches/extra.toml leakage_6m78_tight --corner tt` | 70731ae |
 | startup_iref_late.txt | `make iref-late` | 1e13c38 |
