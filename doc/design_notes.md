@@ -665,8 +665,8 @@ Four terms that the channel has and the model lacked were measured and added
   inputs offset alike and then in opposite directions, a rising edge at tt
   puts -583 fF v_p + 531 fF v_n into inp and 790 fF v_p - 740 fF v_n into
   inn, and a falling one -333/422 and 121/-210 fF. x behind a conducting
-  switch reads 435 fF in AC, so the rest is the switches' channel charge and
-  their overlap at the rising edge.
+  switch reads 435 fF in a trial AC run, so the rest is the switches' channel
+  charge and their overlap at the rising edge.
 - The source's 50 ohm, against the 0.16 pF step of the gate's series load
   between codes 5 and 12, turns the gate's phase at 125 MHz by 6 mrad, which
   the model's capacitive divider left out.
@@ -691,12 +691,13 @@ conductance reading fell 7 % over 100 ns.
 | ff_cold | 44.80 | 45.46 | 49.29 | 53.93 |
 
 HR3 now agrees within 0.7 dB at every corner (before, -1.0 to +1.3 dB), and the
-model's gain within 0.07 dB. The model's own step is fine enough: at 25 and
-10 ps in place of 50 ps its figures at tt moved by 0.01 dB or less. HR5 is 3.3 to 6.2 dB optimistic, more than
-before, whose closer figure came from terms missing on both sides. At 5 MHz,
-ff_cold the model's HR3 and HR5 lie +0.56 and +0.15 dB from the transistors'
-in the clean-clone run of 4cd0dae (before, +0.42 and -0.20 dB), and its
-worst rejection over the band at tt reads 36.7 against 36.4 dB.
+model's gain within 0.07 dB. HR5 is 3.3 to 6.2 dB optimistic, more than
+before, whose closer figure came from terms missing on both sides. The
+model's own step is fine enough: at 25 and 10 ps in place of 50 ps its figures
+at tt moved by 0.01 dB or less. At 5 MHz, ff_cold the model's HR3 and HR5 lie
++0.56 and +0.15 dB from the transistors' in the clean-clone run of 4cd0dae
+(before, +0.42 and -0.20 dB), and its worst rejection over the band at tt
+reads 36.7 against 36.4 dB.
 
 Trial runs on 0840f6f's circuits at tt, with decks that are not kept, place
 the rest of the HR5 error. A copy of the channel with zero-volt sources
@@ -710,7 +711,9 @@ tone's conversion of order -5 is 18.4 uS per volt in the transistors and
 The gate's tone in the running channel equals an AC run at a held code within
 0.1 %. Group and sign-dependent edge instants from a held bench that plays
 the 25 MHz codes moved the model's HR5 by -0.2 dB and its HR3 by +1.1 dB. The
-inputs carry 180 uV of the fifth tone at 500 kHz as common mode, against
+inputs also carry 180 uV of the fifth tone at 500 kHz as common mode, against
 4 uV in the model, so the channel's two half periods convert the fifth
-harmonic differently, which the model's single set of edges cannot show. The
-row stays pending as `model-hr25`.
+harmonic differently, which the model's single set of edges cannot show,
+although a difference between the half periods alone leaves the differential
+figure as it is. What sets the rest is not found, and the row stays pending as
+`model-hr25`.
