@@ -118,7 +118,9 @@ half a cycle late (sequencer_failures).
 
 The run printed 156.7 CPU minutes (channel 155.2, core 1.5) in 33 minutes,
 with 8 runs at once on an otherwise idle machine of 8 cores; the times above
-are its wall times. The CPU figure depends on what else the machine carries:
+are its wall times. A second clean-clone run, of c98a1f6 (documents and
+records on top of 4cd0dae), gave the same figure in every row, both verdicts
+SIGNOFF PASS, and printed 165.4 CPU minutes in 35 minutes. The CPU figure depends on what else the machine carries:
 the run of ad83904, which shared the machine with up to eight other
 simulations, printed 280.3 CPU minutes for the work that took 146.7 on an idle
 machine, of cd4591d. Against that run, the model's block runs, which now clock
