@@ -35,7 +35,7 @@ module channel_model #(
   real line_edge[0:LINES-1];
   real sign_edge;
 
-  // deviations from vcm: c_bb nodes, ota stages, bbp - bbn, x
+  // deviations from vcm: c_bb nodes, ota stages, bbp - bbn
   real v_inp, v_inn, v_first, v_out;
   real rf_previous;
 
@@ -150,6 +150,7 @@ module channel_model #(
     real stop, units, to_inn, part, gate, gate_slope, drive;
     real dp1, dn1, dfirst1, dout1, dp2, dn2, dfirst2, dout2;
     real sign_at, p_before, load, attenuation;
+    real charge[0:3];
     int below;
     stop = $realtime * 1e-12;
 
@@ -186,14 +187,10 @@ module channel_model #(
     // x's charge and the switches' channel charge, handed between the inputs at a sign edge
     sign_at = sign_edge + (sign_level ? sign_rise : sign_fall);
     if (sign_level != sign_previous && sign_at > stop - STEP && sign_at <= stop) begin
+      for (int term = 0; term < 4; term++) charge[term] = sign_level ? edge_rise[term] : edge_fall[term];
       p_before = v_inp;
-      if (sign_level) begin
-        v_inp += (edge_rise[0] * p_before + edge_rise[1] * v_inn) / (input_c + feedback_c);
-        v_inn += (edge_rise[2] * p_before + edge_rise[3] * v_inn) / (input_c + feedback_c);
-      end else begin
-        v_inp += (edge_fall[0] * p_before + edge_fall[1] * v_inn) / (input_c + feedback_c);
-        v_inn += (edge_fall[2] * p_before + edge_fall[3] * v_inn) / (input_c + feedback_c);
-      end
+      v_inp += (charge[0] * p_before + charge[1] * v_inn) / (input_c + feedback_c);
+      v_inn += (charge[2] * p_before + charge[3] * v_inn) / (input_c + feedback_c);
     end
     baseband = v_out;
   end
