@@ -2,7 +2,7 @@ PYTHON ?= python3
 TABLES := build/tables
 CORES ?= 4
 
-.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune accuracy spurs leakage iref-late model-hr25 sequencer flow lo-sweep plots clean
+.PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune accuracy spurs leakage iref-late model-hr25 band-edge sequencer flow lo-sweep plots clean
 
 all: tables rtl layout extracted
 
@@ -164,6 +164,14 @@ model-hr25: tables rtl layout extracted
 	mkdir -p runs
 	bash -o pipefail -c 'signoff sim benches/extra.toml mix25_model --corner tt,ss_cold,ss_hot,ff_cold -j $(CORES) \
 	  --out build/signoff/model_hr25 2>&1 | tee runs/model_hr25.txt'
+
+# the band edge: the baseband stage's common-mode input impedance at 5 mhz and
+# noise gain against added c_bb, and the model's rejection at a 5 mhz lo against
+# c_bb and the slices' output conductance
+band-edge: tables rtl layout extracted
+	mkdir -p runs
+	bash -o pipefail -c '(signoff sim benches/extra.toml band_edge --corner ff_cold,tt -j 2 && \
+	  signoff sim benches/extra.toml band_edge_model --corner ff_cold) 2>&1 | tee runs/band_edge.txt'
 
 # start-up with iref arriving 2 us after the supply ramp, at the slow and fast cold corners
 iref-late: tables rtl layout extracted

@@ -55,7 +55,7 @@ xbufreset reset_source 0 0 vlines vlines rst_n sky130_fd_sc_hd__buf_2
 * reset line, the clock line and iref at mid-supply, so those are set too.
 .nodeset v(xdut.xbaseband.xota.d1)=0.8 v(xdut.xbaseband.xota.d2)=0.8 v(xdut.xbaseband.xota.cmc)=0.8
 .nodeset v(bbp)=0.9 v(bbn)=0.9 v(xdut.inp)=0.9 v(xdut.inn)=0.9
-.nodeset v(rst_n)={vdd} v(xdut.xbias.rst)=0 v(xdut.clk_local)=0 v(iref)=0.8 v(xdut.vcm)={vdd/2} v(xdut.g)={vdd/2}
+.nodeset v(rst_n)={vdd} v(xdut.xbias.rst)=0 v(xdut.xbias.hold)={vdd} v(xdut.xprecharge.rst)=0 v(xdut.clk_local)=0 v(iref)=0.8 v(xdut.vcm)={vdd/2} v(xdut.g)={vdd/2}
 
 xdut rf bbp bbn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 sign clk rst_n iref vdd 0 channel
 cloadp bbp 0 2p

@@ -21,7 +21,7 @@ rrf rf 0 50
 
 .model word d_source(input_file="$ROOT/benches/word_8192.table")
 
-.save v(bbp) v(bbn) v(xdut.g) v(xdut.vcm) v(sign) v(vdd) @m.xreference.xpo.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(bbp) v(bbn) v(xdut.g) v(xdut.vcm) v(sign) v(vdd) v(xdut.xprecharge.rst) v(xdut.xbias.hold) @m.xreference.xpo.msky130_fd_pr__pfet_01v8_lvt[id]
 .control
 alter @iiref[dc] = 0
 tran 0.2n 2u 0 0.2n
@@ -30,9 +30,11 @@ let vcm = v(xdut.vcm)
 let cm = (v(bbp) + v(bbn)) / 2
 let sign = v(sign)
 let supply_v = v(vdd)
+let precharge = v(xdut.xprecharge.rst)
+let bypass = v(xdut.xbias.hold)
 let iref_i = @m.xreference.xpo.msky130_fd_pr__pfet_01v8_lvt[id]
 set wr_singlescale
 set wr_vecnames
-wrdata record.txt g vcm cm sign supply_v iref_i
+wrdata record.txt g vcm cm sign supply_v iref_i precharge bypass
 .endc
 .end

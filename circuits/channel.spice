@@ -27,6 +27,7 @@ xlinesign sign clk_local s s_b vdd vss driver strength=3 ; drives the sign last 
 xcore g inp inn q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 s s_b vdd vss core
 
 xbaseband inp inn bbp bbn vcm iref vdd vss baseband
+xprecharge inp inn rst_n vdd vss precharge
 
 * wire loads of the code lines, about 100 um each
 cwq0 q0 vss 10f

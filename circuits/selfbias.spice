@@ -20,8 +20,12 @@ xbias vcm g vss sky130_fd_pr__res_high_po w=0.35 l=11 ; 12 kohm, a 0.7 us pole w
 * r_bias stays low although it is about 6 % of the front end's noise at
 * 6.78 mhz. once the units switch, their gate charge steps g by about 9 mv at
 * ff_cold, and that step must settle within the first microsecond.
-xinvp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinvn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbypassp g rst_n vcm vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=24.58 ps=36.87
+* the bypass opens some nanoseconds after the baseband precharge, through a
+* slow first inverter
+xinvp rst rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinvn rst rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdelayp hold rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelayn hold rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbypassp g hold vcm vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=24.58 ps=36.87
 xbypassn g rst vcm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=24.58 ps=36.87
 .ends

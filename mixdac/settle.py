@@ -92,6 +92,34 @@ def reference(time, current, final_span=FINAL_SPAN):
     return final, float(time[np.argmax(current >= 0.9 * final)])
 
 
+def crossing(time, values, threshold, rising, after):
+    """First time after after at which values cross threshold in the given direction."""
+    later = np.nonzero(time >= after)[0]
+    if not len(later):
+        raise RecordError(f"the record ends before {after * 1e6:g} us")
+    start = later[0]
+    above = values[start:] > threshold
+    if above[0] == rising:
+        raise RecordError(f"a reset line is already {'high' if rising else 'low'} at {after * 1e6:g} us")
+    index = np.nonzero(above == rising)[0]
+    if not len(index):
+        raise RecordError(f"a reset line never {'rises' if rising else 'falls'} after {after * 1e6:g} us")
+    i = start + index[0]
+    # linear between the samples either side
+    return float(time[i - 1] + (threshold - values[i - 1]) * (time[i] - time[i - 1]) / (values[i] - values[i - 1]))
+
+
+def release_order(time, precharge, bypass, supply, release=RESET_RELEASE):
+    """Times at which the input precharge and the gate-bias bypass open after reset is released.
+
+    precharge is the precharge's enable, high in reset; bypass is the gate of
+    the bypass's pmos, low in reset. Both are judged at half the supply, from
+    a little before the release.
+    """
+    before = release - LO_PERIOD
+    return crossing(time, precharge, supply / 2, False, before), crossing(time, bypass, supply / 2, True, before)
+
+
 def figures(record, supply=None):
     if supply is not None:
         check_sequencer(record["time"], record["sign"], supply)
@@ -106,13 +134,16 @@ def figures(record, supply=None):
         final, rise = reference(record["time"], record["iref_i"])
         result["iref_ua"] = final * 1e6
         result["iref_rise_us"] = rise * 1e6
+    if "precharge" in record and supply is not None:
+        opened, bypassed = release_order(record["time"], record["precharge"], record["bypass"], supply)
+        result["precharge_lead_ns"] = (bypassed - opened) * 1e9
     return result
 
 
 def run(directory):
     check_log(read_log(directory))
     record = read_record(os.path.join(directory, "record.txt"),
-                         ("time", "g", "vcm", "cm", "sign", "supply_v", "iref_i"))
+                         ("time", "g", "vcm", "cm", "sign", "supply_v", "iref_i", "precharge", "bypass"))
     return figures(record, supply=float(record["supply_v"][-1]))
 
 

@@ -90,12 +90,20 @@ def reference_ramp(time, start=0.0, stop=0.5e-6, final=10e-6):
     return final * np.clip((time - start) / (stop - start), 0.0, 1.0)
 
 
-def record_text(time, g, cm, vcm=0.8, sign=None, supply=1.8, iref=None):
+def reset_edge(time, when, falling, supply=1.8, ramp=1e-9):
+    """A reset line that leaves its reset level in a ramp starting at when."""
+    rise = supply * np.clip((time - when) / ramp, 0.0, 1.0)
+    return supply - rise if falling else rise
+
+
+def record_text(time, g, cm, vcm=0.8, sign=None, supply=1.8, iref=None, precharge=None, bypass=None):
     sign = sign_wave(time) if sign is None else sign
     iref = reference_ramp(time) if iref is None else iref
-    rows = "\n".join(f" {t:.8e} {a + vcm:.8e} {vcm:.8e} {b:.8e} {c:.8e} {supply:.8e} {i:.8e}"
-                     for t, a, b, c, i in zip(time, g, cm, sign, iref))
-    return " time g vcm cm sign supply_v iref_i\n" + rows + "\n"
+    precharge = reset_edge(time, 1.0e-6, True) if precharge is None else precharge
+    bypass = reset_edge(time, 1.01e-6, False) if bypass is None else bypass
+    rows = "\n".join(f" {t:.8e} {a + vcm:.8e} {vcm:.8e} {b:.8e} {c:.8e} {supply:.8e} {i:.8e} {p:.8e} {q:.8e}"
+                      for t, a, b, c, i, p, q in zip(time, g, cm, sign, iref, precharge, bypass))
+    return " time g vcm cm sign supply_v iref_i precharge bypass\n" + rows + "\n"
 
 
 def dense(stop=6e-6, points=120001):
@@ -134,6 +142,34 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     # the reference ramps from 0 to 10 uA over the first 0.5 us: 90 % at 0.45 us
     assert float(figures["iref_ua"]) == pytest.approx(10.0, abs=1e-3)
     assert float(figures["iref_rise_us"]) == pytest.approx(0.45, abs=0.002)
+    # the precharge's enable falls through half the supply 0.5 ns after 1 us, the bypass 10 ns later
+    assert float(figures["precharge_lead_ns"]) == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("precharge_at, bypass_at", [(1.0e-6, 1.02e-6), (1.03e-6, 1.0e-6)])
+def test_release_order_known_answer(precharge_at, bypass_at):
+    time = np.linspace(0, 2e-6, 200001)
+    opened, bypassed = settle.release_order(time, reset_edge(time, precharge_at, True),
+                                            reset_edge(time, bypass_at, False), 1.8)
+    assert opened == pytest.approx(precharge_at + 0.5e-9, abs=1e-12)
+    assert bypassed == pytest.approx(bypass_at + 0.5e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("fault", ["precharge_never_opens", "bypass_never_opens", "precharge_open_in_reset",
+                                   "bypass_swapped"])
+def test_release_order_faults(fault):
+    time = np.linspace(0, 2e-6, 20001)
+    precharge, bypass = reset_edge(time, 1e-6, True), reset_edge(time, 1.01e-6, False)
+    if fault == "precharge_never_opens":
+        precharge = np.full(len(time), 1.8)
+    elif fault == "bypass_never_opens":
+        bypass = np.zeros(len(time))
+    elif fault == "precharge_open_in_reset":
+        precharge = reset_edge(time, 0.5e-6, True)
+    elif fault == "bypass_swapped":
+        bypass = reset_edge(time, 1.01e-6, True)
+    with pytest.raises(RecordError):
+        settle.release_order(time, precharge, bypass, 1.8)
 
 
 @pytest.mark.parametrize("start, stop, final, rise", [(0.0, 0.5e-6, 10e-6, 0.45e-6),
@@ -155,7 +191,7 @@ def test_reference_that_never_arrives_fails():
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "column", "transient", "cosim", "idle", "no_reference",
-                                    "reference_column"])
+                                    "reference_column", "reset_column"])
 def test_command_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
     time, value = exponential(0.4e-6)
     text = record_text(time, 0.9 - value, value)
@@ -174,6 +210,8 @@ def test_command_fails_on_bad_input(tmp_path, monkeypatch, capsys, damage):
         text = record_text(time, 0.9 - value, value, iref=np.zeros(len(time)))
     elif damage == "reference_column":
         text = text.replace("supply_v iref_i", "supply_v other", 1)
+    elif damage == "reset_column":
+        text = text.replace("precharge bypass", "precharge other", 1)
     write_run(tmp_path, text, log)
     if damage == "missing":
         os.remove(tmp_path / "record.txt")
