@@ -88,10 +88,10 @@ crossed: tables rtl layout extracted
 
 # mix25 variants of the design review's stagger and tone-level cases; the
 # stagger case, whose bar is under the solver's error at CI's tolerance, also
-# runs at reltol 2.5e-4
-stagger: tables rtl layout extracted build/variants/mix25_stagger_reltol_2.5e-4.sp
+# runs at reltol 2.5e-4 beside mix25 at that tolerance
+stagger: tables rtl layout extracted build/variants/mix25_stagger_reltol_2.5e-4.sp build/variants/mix25_reltol_2.5e-4.sp
 	mkdir -p runs
-	signoff sim benches/extra.toml mix25_stagger mix25_stagger_reltol_2p5e-4 --corner tt -j 2 2>&1 | tee runs/mix25_stagger_tt.txt
+	signoff sim benches/extra.toml mix25_stagger mix25_stagger_reltol_2p5e-4 mix25_reltol_2p5e-4 --corner tt -j 3 2>&1 | tee runs/mix25_stagger_tt.txt
 
 build/variants/mix25_stagger_reltol_2.5e-4.sp: benches/mix25_stagger.sp
 	@mkdir -p build/variants

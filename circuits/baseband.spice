@@ -12,10 +12,10 @@ xrfn outn inp vss sky130_fd_pr__res_high_po w=2 l=8.61
 xcfp outp inn sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 xcfn outn inp sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 
-* 250 pf a side takes the lo-rate current and holds x's common-mode ripple at
+* 300 pf a side takes the lo-rate current and holds x's common-mode ripple at
 * the band edge. a gate capacitor would distort that ripple, so it is all mim.
-xcbp inp vss sky130_fd_pr__cap_mim_m3_1 w=353.3 l=353.3
-xcbn inn vss sky130_fd_pr__cap_mim_m3_1 w=353.3 l=353.3
+xcbp inp vss sky130_fd_pr__cap_mim_m3_1 w=387.04 l=387.04
+xcbn inn vss sky130_fd_pr__cap_mim_m3_1 w=387.04 l=387.04
 
 * common-mode sense
 xrs1 outp cms vss sky130_fd_pr__res_high_po w=0.5 l=147

@@ -15,15 +15,16 @@ xnbl bl bl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 xtail tail bt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 * the lvt pair's vsg climbs steeply with l at ss -40 c, so l stays near the
 * minimum and leaves the tail its headroom
-xm1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=0.42 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 m=2 ; area for flicker noise
-xm2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=0.42 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82 m=2
+xm1 d1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=0.42 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82
+xm2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=0.42 nf=56 ad=81.2 as=84.1 pd=576.24 ps=596.82
 * the loads' flicker noise dominates the stage's input noise at the baseband,
 * and c_bb raises its noise gain, so the loads are long
-xm3a d1 bl vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xm4a d2 bl vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* half of each load is steered by the cmfb, at l = 2 so that the pole at cmc
-* stays above the common-mode crossover. the fixed half must stay under the
-* tail current that the anti-latch clamps deliver at ss_cold.
+xm3a d1 bl vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+xm4a d2 bl vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+* the rest of each load is steered by the cmfb, at l = 2 so that the pole at
+* cmc stays above the common-mode crossover. the fixed part is 45 % of the tail,
+* which balances the cmfb with x near vcm, and must stay under the tail current
+* that the anti-latch clamps deliver at ss_cold.
 xm3b d1 cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xm4b d2 cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
