@@ -2,6 +2,10 @@ PYTHON ?= python3
 TABLES := build/tables
 CORES ?= 4
 
+# numpy's blas on one thread, as every simulator runs
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 .PHONY: all tables rtl layout extracted picture test signoff mix25 mix5 crossed stagger tone-level retune accuracy spurs leakage iref-late model-hr25 sequencer flow lo-sweep plots clean
 
 all: tables rtl layout extracted

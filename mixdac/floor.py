@@ -2,9 +2,11 @@
 
 The floor is what an ideal staircase reads through a bench's own tone plan: the
 sequencer's codes with equal unit weights and no delays, multiplied by the three
-tones and read on the same bins of the same window. It holds the sequence's
-quantization, its sampled images and its close-in spurs, which leak into the
-bins of a short rectangular window.
+tones, taken through the baseband stage of the run's corner and read by the
+channel's own reader on the same window. It holds the sequence's quantization,
+its sampled images and its close-in spurs, which leak into the bins of a short
+rectangular window, and the leakage of any product that lies within a bin of
+another fitted line.
 """
 
 import argparse
@@ -12,8 +14,9 @@ import math
 import sys
 
 import numpy as np
+from scipy import signal
 
-from mixdac import sequence
+from mixdac import post, sequence
 
 CLOCK = 200e6
 OVERSAMPLING = 40
@@ -55,23 +58,60 @@ def staircase(word, start, stop, first_code=0.0, oversampling=OVERSAMPLING):
     return time, np.where(cycles >= 0, levels[np.clip(cycles, 0, None)], 0.0)
 
 
-def rejection(word, tones, start, stop, first_code=0.0):
+def filtered(stage, step, values):
+    """Output of the stage (numerator and denominator in s) at the end of each step, for values
+    held over each step from t = 0 with the stage at rest."""
+    numerator, denominator = (np.atleast_1d(np.asarray(part, dtype=float)) for part in stage)
+    if len(numerator) >= len(denominator) or not denominator[0] or not np.all(np.isfinite(denominator)):
+        raise ValueError("the stage must be a strictly proper transfer function")
+    # time in units of the poles' geometric mean, so the polynomials stay well scaled
+    unit = abs(denominator[0] / denominator[-1]) ** (1 / (len(denominator) - 1))
+    numerator = numerator * unit ** -np.arange(len(numerator) - 1, -1, -1)
+    denominator = denominator * unit ** -np.arange(len(denominator) - 1, -1, -1)
+    held = signal.cont2discrete((numerator, denominator), step / unit, method="zoh")
+    # the held stage's leading coefficient is zero but for rounding, and dropping it reads each
+    # step's end
+    return signal.sosfilt(signal.tf2sos(np.ravel(held[0])[1:], held[1]), values)
+
+
+def rejection(word, tones, start, stop, first_code=0.0, stage=None, sample=None, oversampling=OVERSAMPLING):
     """{harmonic: rejection in dB} of the ideal staircase through a plan; the wanted tone is first.
 
     The tones are sines from t = 0, as the benches' SIN sources are, and first_code places the
-    staircase against them.
+    staircase against them. Their product is taken through the baseband stage (numerator and
+    denominator in s, as mixdac.model.baseband.stage gives it) from t = 0, or read unfiltered
+    with no stage. With a sample, the output is averaged over each sample from start, as the
+    model records it. The window is read by the channel's own reader, which fits the plan's
+    products jointly with the tones.
     """
     check_plan(tones, start, stop)
-    time, lo = staircase(word, start, stop, first_code)
+    step = 1 / CLOCK / oversampling
+    time, lo = staircase(word, 0.0, stop, first_code, oversampling)
     frequency = lo_frequency(word)
-    rf = sum(np.sin(2 * math.pi * (harmonic * frequency + offset) * time) for harmonic, offset in tones)
+    # each step holds the tones' mean over it
+    middle = time + step / 2
+    rf = sum(np.sin(2 * math.pi * (harmonic * frequency + offset) * middle)
+             * np.sinc((harmonic * frequency + offset) * step) for harmonic, offset in tones)
     output = lo * rf
-    levels = [abs(np.mean(output * np.exp(-2j * math.pi * abs(offset) * time))) for _, offset in tones]
-    wanted = levels[0]
+    if stage is not None:
+        output = filtered(stage, step, output)
+    inside = time >= start - step / 2
+    time, output = time[inside], output[inside]
+    if sample is not None:
+        points = round(sample / step)
+        if points < 1 or abs(points * step - sample) > 1e-6 * step:
+            raise ValueError(f"a sample of {sample:g} s is not a whole number of {step:g} s steps")
+        if len(output) % points:
+            raise ValueError(f"the window is not a whole number of {sample:g} s samples")
+        time, output = time[::points], output.reshape(-1, points).mean(axis=1)
+    offsets = [offset for _, offset in tones]
+    levels = post.tone_levels(time, output, start, stop, {harmonic: abs(offset) for harmonic, offset in tones},
+                              post.plan_products(frequency, offsets))
+    wanted = levels[tones[0][0]]
     if not wanted > 0:
         raise ValueError(f"word {word} converts no wanted tone")
-    return {harmonic: (20 * math.log10(wanted / level) if level > 0 else math.inf)
-            for (harmonic, _), level in zip(tones[1:], levels[1:])}
+    return {harmonic: (20 * math.log10(wanted / levels[harmonic]) if levels[harmonic] > 0 else math.inf)
+            for harmonic, _ in tones[1:]}
 
 
 def allowed_range(figure, floor_db, margin=20.0):

@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import re
@@ -5,11 +6,15 @@ import sys
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.linalg import cho_factor, cho_solve
 
 from mixdac import floor
 
 COLUMNS = ("time", "bbp", "bbn", "x", "vcm", "supply_v", "supply_i")
 GRID_STEP = 50e-12
+CLOCK = 200e6
+# the reader fits the plan's products up to third order
+PRODUCT_ORDER = 3
 
 
 @dataclass(frozen=True)
@@ -41,8 +46,8 @@ FIRST_CODE = 37.5e-9
 # tones are baseband offsets, each on its own bin of the coherent window
 BENCHES = {
     "mix25": Bench(SETTLE, SETTLE + RECORD, THREE_TONES, word=8192),
-    "mix13": Bench(0.5e-6, 1.75e-6, {"wanted": 800e3}),
-    "mix13_retune": Bench(1.0e-6, 2.25e-6, {"wanted": 800e3}),
+    "mix13": Bench(0.5e-6, 1.75e-6, {"wanted": 800e3}, word=4443),
+    "mix13_retune": Bench(1.0e-6, 2.25e-6, {"wanted": 800e3}, word=4443),
     "mix5": Bench(SETTLE, SETTLE + RECORD, THREE_TONES, word=1638),
     "mix25_tone20": Bench(SETTLE, SETTLE + RECORD, THREE_TONES, 20e-3, word=8192),
 }
@@ -154,8 +159,108 @@ def amplitude(grid, values, frequency):
     return 2 * abs(np.sum(values * np.exp(-1j * phase))) / len(grid)
 
 
-def tone_levels(time, values, start, stop, tones):
+def plan_products(lo, offsets, order=PRODUCT_ORDER, clock=CLOCK):
+    """Frequencies of the known products of a tone plan, lowest order first.
+
+    The rf tones sit at h LO + offset. Every n LO + sum of a_i f_i with sum |a_i| up
+    to order is some m LO + sum of a_i offset_i, and so is each first image about
+    the clock, folded to positive frequency. Those up to 4 LO past the largest
+    offset combination are kept.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if not lo > 0 or offsets.ndim != 1 or len(offsets) == 0:
+        raise ValueError("a product plan needs a positive lo and at least one tone offset")
+    top = 4 * lo + order * np.max(np.abs(offsets))
+    combinations = sorted((combination for combination in
+                           itertools.product(range(-order, order + 1), repeat=len(offsets))
+                           if sum(map(abs, combination)) <= order), key=lambda combination: sum(map(abs, combination)))
+    found = []
+    for combination in combinations:
+        offset = float(np.dot(combination, offsets))
+        for image in (0, 1, -1):
+            centre = image * clock + offset
+            harmonics = np.arange(math.ceil((-top - centre) / lo), math.floor((top - centre) / lo) + 1)
+            found.extend(np.sort(np.abs(centre + harmonics * lo)).tolist())
+    return np.array(found)
+
+
+def _fitted(tones, products, length, rate):
+    """Tone frequencies, then every product one bin or more from all that are kept, folded to [0, rate/2]."""
+    resolution = (1 - 1e-6) / length
+    kept = list(tones)
+    for frequency in np.asarray(products, dtype=float):
+        frequency = abs(frequency - rate * round(frequency / rate))
+        if frequency > 0 and min(2 * frequency, rate - 2 * frequency) < resolution:
+            continue
+        others = np.array(kept)
+        distance = np.minimum(np.abs(frequency - others), np.minimum(frequency + others, rate - frequency - others))
+        if np.all(distance >= resolution):
+            kept.append(frequency)
+    return np.array(kept)
+
+
+def _dirichlet(cycles, count):
+    """Sum over n < count of exp(2 pi j cycles n)."""
+    cycles = np.asarray(cycles, dtype=float)
+    fraction = cycles - np.round(cycles)
+    whole = np.abs(fraction) < 1e-12
+    safe = np.where(whole, 0.5, cycles)
+    ratio = np.sin(math.pi * safe * count) / np.sin(math.pi * safe)
+    return np.where(whole, count, np.exp(1j * math.pi * cycles * (count - 1)) * ratio)
+
+
+def _projections(values, cycles):
+    """Sum over n of values[n] exp(-2 pi j cycles n / N), each line's cycles over the window.
+
+    Lines whose cycles share a fractional part are read off one FFT of the
+    record turned by that fraction.
+    """
+    count = len(values)
+    whole = np.round(cycles)
+    fraction = np.round(cycles - whole, 9)
+    result = np.empty(len(cycles), dtype=complex)
+    index = np.arange(count)
+    for part in np.unique(fraction):
+        members = np.flatnonzero(fraction == part)
+        turned = values * np.exp(-2j * math.pi * part * index / count) if part else values
+        result[members] = np.fft.fft(turned)[whole[members].astype(int) % count]
+    return result
+
+
+def fit_lines(values, step, frequencies):
+    """Peak amplitudes of lines at frequencies (0 for the mean), fitted jointly by least squares.
+
+    The record is taken as uniform in step. The normal equations of the cosines
+    and sines come from the closed-form Dirichlet kernel, so no matrix of the
+    record's length is formed.
+    """
+    values = np.asarray(values, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    count = len(values)
+    cycles = frequencies * step * count
+    rate = cycles / count
+    difference = _dirichlet(rate[:, None] - rate[None, :], count)
+    total = _dirichlet(rate[:, None] + rate[None, :], count)
+    gram = 0.5 * np.block([[np.real(difference + total), np.imag(total - difference)],
+                           [np.imag(total - difference).T, np.real(difference - total)]])
+    projections = _projections(values, cycles)
+    right = np.concatenate([projections.real, -projections.imag])
+    # the mean has no sine
+    used = np.concatenate([np.ones(len(frequencies), dtype=bool), frequencies > 0])
+    try:
+        solution = np.zeros(len(used))
+        solution[used] = cho_solve(cho_factor(gram[np.ix_(used, used)]), right[used])
+    except np.linalg.LinAlgError:
+        raise RecordError("the lines fitted to the record are not independent") from None
+    return np.hypot(solution[:len(frequencies)], solution[len(frequencies):])
+
+
+def tone_levels(time, values, start, stop, tones, products=()):
     """{name: amplitude} of tones on bins of the window [start, stop).
+
+    The tones are fitted jointly with the products of their plan (plan_products),
+    so that no product's leakage moves a tone's bin; a product closer than one
+    bin to a tone or to another fitted line is left out.
 
     A record on a uniform grid that fills the window (the model's, whose samples
     stand for their step and may sit up to half a step off its start) is read
@@ -167,6 +272,10 @@ def tone_levels(time, values, start, stop, tones):
         if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
             raise ValueError(f"tone {name} is not on a bin of the window")
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise RecordError("a record's times and values differ in length")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(time)):
+        raise RecordError("a record holds a non-finite value")
     window = None
     if len(time) > 2 and np.allclose(np.diff(time), time[1] - time[0], rtol=1e-6, atol=0):
         step = time[1] - time[0]
@@ -179,13 +288,27 @@ def tone_levels(time, values, start, stop, tones):
         values = resampled["values"]
     else:
         time, values = time[window], values[window]
-    return {name: amplitude(time, values, frequency) for name, frequency in tones.items()}
+    step = length / len(time)
+    frequencies = _fitted(list(tones.values()), products, length, 1 / step)
+    levels = fit_lines(values, step, frequencies)
+    return dict(zip(tones, levels))
 
 
-def figures(bench_name, record):
+def offsets(bench):
+    """Signed offsets of a bench's rf tones from their lo harmonics."""
+    return [SIDES.get(name, 1) * frequency for name, frequency in bench.tones.items()]
+
+
+def has_floor(bench):
+    return bool(bench.word) and "third" in bench.tones
+
+
+def figures(bench_name, record, stage=None):
+    """Figures of a mixing record; the floors go through the baseband stage (numerator, denominator in s)."""
     bench = BENCHES[bench_name]
     grid, values = resample(record, bench.start, bench.stop)
-    tone = tone_levels(grid, values["bbp"] - values["bbn"], bench.start, bench.stop, bench.tones)
+    products = plan_products(floor.lo_frequency(bench.word), offsets(bench)) if bench.word else ()
+    tone = tone_levels(grid, values["bbp"] - values["bbn"], bench.start, bench.stop, bench.tones, products)
 
     result = {"gain_db": 20 * math.log10(tone["wanted"] / bench.amplitude)
               if tone["wanted"] > 0 else -math.inf}
@@ -193,9 +316,12 @@ def figures(bench_name, record):
         if name in tone:
             result[figure] = (20 * math.log10(tone["wanted"] / tone[name])
                               if tone[name] > 0 and tone["wanted"] > 0 else math.inf)
-    if bench.word:
-        plan = [(HARMONICS[name], SIDES[name] * frequency) for name, frequency in bench.tones.items()]
-        floors = floor.rejection(bench.word, plan, bench.start, bench.stop, FIRST_CODE)
+    if has_floor(bench):
+        if stage is None:
+            raise RecordError(f"the floors of {bench_name} need the baseband stage")
+        plan = [(HARMONICS[name], offset) for name, offset in zip(bench.tones, offsets(bench))]
+        floors = floor.rejection(bench.word, plan, bench.start, bench.stop, FIRST_CODE, stage=stage,
+                                 oversampling=round(1 / CLOCK / GRID_STEP))
         result["hr3_floor_db"], result["hr5_floor_db"] = floors[3], floors[5]
     result["power_mw"] = 1e3 * float(np.mean(values["supply_v"] * values["supply_i"]))
     result["x_vcm_mv"] = 1e3 * float(np.mean(values["x"] - values["vcm"]))
@@ -209,11 +335,21 @@ def figures(bench_name, record):
     return result
 
 
+def run_stage(directory):
+    """The baseband stage at the deck run's own corner, from the model's baseband bench."""
+    # imported here, since the model's modules import this one
+    from mixdac.model import baseband
+
+    return baseband.stage(baseband.fit_in_run(directory))
+
+
 def run(bench_name, directory):
     check_log(read_log(directory))
     if bench_name == "oplog":
         return {}
-    return figures(bench_name, read_record(os.path.join(directory, "record.txt")))
+    record = read_record(os.path.join(directory, "record.txt"))
+    stage = run_stage(directory) if has_floor(BENCHES[bench_name]) else None
+    return figures(bench_name, record, stage)
 
 
 def report(program, compute, style=".6g"):

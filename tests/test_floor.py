@@ -1,11 +1,13 @@
 import math
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from mixdac import floor, post
+from mixdac.model import baseband
 
 PLAN = [(post.HARMONICS[name], post.SIDES[name] * offset) for name, offset in post.THREE_TONES.items()]
 START, STOP = post.SETTLE, post.SETTLE + post.RECORD
@@ -142,3 +144,60 @@ def test_allowed_range_known_answers():
 def test_allowed_range_of_a_bad_figure_fails(figure, floor_db):
     with pytest.raises(ValueError):
         floor.allowed_range(figure, floor_db)
+
+
+# the floor through the baseband stage
+
+# the stage of a fit at tt, numerator and denominator in s
+STAGE = baseband.stage(SimpleNamespace(ota_gain=74.27, ota_pole1=3.99e6, ota_pole2=2.28e9, feedback_r=1598.3,
+                                       feedback_c=20e-12, input_c=250.8e-12))
+
+
+def test_held_stage_keeps_the_stages_response():
+    step = 1 / floor.CLOCK / floor.OVERSAMPLING
+    time = np.arange(int(20e-6 / step)) * step
+    frequency = 800e3
+    response = STAGE[0][0] / np.polyval(STAGE[1], 2j * math.pi * frequency)
+    output = floor.filtered(STAGE, step, np.sin(2 * math.pi * frequency * (time + step / 2)))
+    settled = time >= 10e-6
+    # the output stands for each step's end
+    expected = abs(response) * np.sin(2 * math.pi * frequency * (time[settled] + step) + np.angle(response))
+    assert np.max(np.abs(output[settled] - expected)) < 1e-5 * abs(response)
+    step_response = floor.filtered(STAGE, step, np.ones(len(time)))
+    assert step_response[-1] == pytest.approx(STAGE[0][0] / STAGE[1][-1], rel=1e-9)
+    assert step_response[0] == pytest.approx(0, abs=1e-3 * step_response[-1])
+
+
+def test_floor_error_against_oversampling():
+    # the held product converges to well inside 0.01 dB at the default 40 steps a clock period
+    coarse, fine = (floor.rejection(2158, PLAN, START, STOP, post.FIRST_CODE, stage=STAGE, oversampling=count)
+                    for count in (20, 80))
+    default = floor.rejection(2158, PLAN, START, STOP, post.FIRST_CODE, stage=STAGE)
+    for harmonic in (3, 5):
+        assert default[harmonic] == pytest.approx(fine[harmonic], abs=0.002)
+        assert coarse[harmonic] == pytest.approx(fine[harmonic], abs=0.005)
+
+
+def test_floor_sampled_as_the_model_records():
+    plain = floor.rejection(2158, PLAN, START, STOP, post.FIRST_CODE, stage=STAGE)
+    sampled = floor.rejection(2158, PLAN, START, STOP, post.FIRST_CODE, stage=STAGE, sample=5e-9)
+    assert sampled == pytest.approx(plain, abs=0.01)
+    with pytest.raises(ValueError, match="whole number"):
+        floor.rejection(2158, PLAN, START, STOP, post.FIRST_CODE, stage=STAGE, sample=3.3e-9)
+
+
+def test_stage_that_is_not_strictly_proper_fails():
+    with pytest.raises(ValueError, match="strictly proper"):
+        floor.rejection(8192, PLAN, START, STOP, stage=([1.0, 0.0], [1.0, 1e6]))
+
+
+def test_joint_reader_lifts_the_unfiltered_floor_near_2lo():
+    # at word 2158 the window's leakage of the products near 2 LO held the single-bin floor
+    # near 37 dB; fitted, they leave the sequence's own error
+    time, levels = floor.staircase(2158, 0.0, STOP, post.FIRST_CODE)
+    lo = floor.lo_frequency(2158)
+    product = levels * sum(np.sin(2 * math.pi * (harmonic * lo + offset) * time) for harmonic, offset in PLAN)
+    inside = time >= START
+    single = [post.amplitude(time[inside], product[inside], abs(offset)) for _, offset in PLAN]
+    assert 20 * math.log10(single[0] / max(single[1:])) < 40
+    assert min(floor.rejection(2158, PLAN, START, STOP, post.FIRST_CODE).values()) > 50

@@ -4,11 +4,12 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from mixdac import budget, post, sequence
+from mixdac import budget, floor, post, sequence
 from mixdac.model import baseband, core, rnm, spice
 from mixdac.model import __main__ as command
 from mixdac.post import RecordError
@@ -361,6 +362,64 @@ def test_ac_record_missing_a_column_fails(tmp_path):
         baseband.read(path)
 
 
+# the stage as a transfer function
+
+def stage_fit(**changes):
+    values = dict(ota_gain=100.0, ota_pole1=1e6, ota_pole2=0.0, feedback_r=1000.0, feedback_c=10e-12, input_c=90e-12)
+    values.update(changes)
+    return SimpleNamespace(**values)
+
+
+def test_stage_known_answer():
+    # at w = 1e6 rad/s: (C s + G)(1 + s/p1) = (1e-3 + 1e-4 j)(1 + j) and A0 (G + s C_f) = 0.1 + 1e-3 j
+    omega = 1e6
+    assert baseband.transimpedance(stage_fit(), 0.0) == pytest.approx(1000 * 100 / 101, rel=1e-12)
+    assert baseband.transimpedance(stage_fit(), omega / (2 * math.pi)) == pytest.approx(100 / (0.1009 + 0.0021j), rel=1e-9)
+    # a second pole at 1e7 rad/s multiplies the first term by 1 + 0.1 j
+    assert baseband.transimpedance(stage_fit(ota_pole2=1e7), omega / (2 * math.pi)) == pytest.approx(
+        100 / (0.10079 + 0.00219j), rel=1e-9)
+
+
+def test_stage_matches_the_model_tests_own_stage():
+    parameters = ideal_parameters()
+    for frequency in (500e3, 5e6, 50e6):
+        assert abs(baseband.transimpedance(parameters, frequency)) == pytest.approx(stage(frequency, parameters), rel=1e-9)
+
+
+def run_folder(tmp_path, include=".include cells.spice"):
+    header = ["* run at tt, 1.8 V, 27 C", ".param MC_MM_SWITCH=0", ".temp 27", ".param vdd=1.8"]
+    (tmp_path / "run.sp").write_text("\n".join(header + [include, "vsup supply 0 {vdd}", ".end"]) + "\n")
+    (tmp_path / "cells.spice").write_text((DECK / "netlist.spice").read_text())
+    return header
+
+
+def test_fit_in_run_takes_the_runs_own_corner(tmp_path, monkeypatch):
+    header = run_folder(tmp_path)
+    decks = []
+
+    def ran(deck, folder):
+        decks.append(deck.read_text())
+        shutil.copy(CASES / "model_ac.txt", folder / "response.txt")
+
+    monkeypatch.setattr(spice, "run", ran)
+    fit = baseband.fit_in_run(tmp_path)
+    assert fit.ota_gain == pytest.approx(80, rel=1e-4) and fit.feedback_r == pytest.approx(1500, rel=1e-4)
+    assert (tmp_path / "baseband" / "header.spice").read_text().splitlines() == header[1:]
+    assert f'.include "{tmp_path / "baseband" / "header.spice"}"' in decks[0]
+    assert f'.include "{tmp_path / "cells.spice"}"' in decks[0]
+
+
+@pytest.mark.parametrize("fault", ["no include", "no deck", "no cells"])
+def test_fit_in_run_without_its_deck_fails(tmp_path, fault):
+    run_folder(tmp_path, "* no cells" if fault == "no include" else ".include cells.spice")
+    if fault == "no deck":
+        (tmp_path / "run.sp").unlink()
+    if fault == "no cells":
+        (tmp_path / "cells.spice").unlink()
+    with pytest.raises(RecordError):
+        baseband.fit_in_run(tmp_path)
+
+
 # one reader for the model and the transistors
 
 def uneven(start, stop, seed=5):
@@ -586,6 +645,35 @@ def test_slice_conductance_costs_most_at_the_low_end(model):
     assert added[1638] > 3 * added[8192]
 
 
+def test_ideal_model_reads_its_own_floor(tmp_path):
+    # equal unit weights, a constant gate load, no delay and no second-order term: the model
+    # is the ideal staircase through the stage, so the floor must read its figures
+    fit = stage_fit(ota_gain=74.27, ota_pole1=3.99e6, ota_pole2=2.28e9, feedback_r=1598.3, feedback_c=20e-12,
+                    input_c=250.8e-12)
+    parameters = ideal_parameters(gate_load=[200e-15] * (LINES + 1), gate_stray=30e-15, **vars(fit))
+    plan = rnm.Plan([1638], tones=[(1, 750e3, 10e-3), (3, -1e6, 10e-3), (5, -500e3, 10e-3)], record=4e-6)
+    result = rnm.tone_figures(rnm.simulate(rnm.build(tmp_path, "icarus"), parameters, plan, tmp_path), plan)[1638]
+    tones = [(harmonic, offset) for harmonic, offset, _ in plan.tones]
+    floors = floor.rejection(1638, tones, plan.settle, plan.settle + plan.record, plan.first_code(),
+                             stage=baseband.stage(fit), sample=plan.sample)
+    assert result["hr3_db"] == pytest.approx(floors[3], abs=0.1)
+    assert result["hr5_db"] == pytest.approx(floors[5], abs=0.1)
+    assert abs(floors[3] - floors[5]) > 0.5
+
+
+def test_clock_period_samples_read_as_nanosecond_ones(model):
+    # each sample averages one clock period, so every image of a product aliases onto a
+    # product that the reader fits
+    parameters = ideal_parameters(delay_on=list(300e-12 + 10e-12 * np.arange(LINES)), sign_rise=150e-12,
+                                  slice_gds=25e-6, switch_on=20.0, gate_load=[200e-15 + 25e-15 * code for code in range(LINES + 1)])
+    fine, coarse = (run_model(model, parameters, rnm.Plan([2158, 8192], record=40e-6, sample=sample), name)
+                    for sample, name in ((1e-9, "fine"), (command.SWEEP_SAMPLE, "coarse")))
+    for word in (2158, 8192):
+        for figure in ("hr3_db", "hr5_db"):
+            assert coarse[word][figure] == pytest.approx(fine[word][figure], abs=0.01)
+        assert coarse[word]["gain_db"] == pytest.approx(fine[word]["gain_db"], abs=0.01)
+
+
 def test_icarus_runs_the_same_model(model, tmp_path):
     plan = rnm.Plan([8192], tones=[(1, 1.25e6, 10e-3)], settle=0.2e-6, record=0.8e-6)
     parameters = ideal_parameters(slice_gds=30e-6, switch_on=40.0, sign_rise=100e-12)
@@ -632,9 +720,80 @@ def test_sweep_curve(tmp_path):
 
 
 def test_sweep_floors_follow_the_plan():
-    floors = command.plan_floors(rnm.Plan([1638, 8192]))
-    assert floors[8192][3] == pytest.approx(55.47, abs=0.05)
-    assert 45 < floors[1638][3] < floors[8192][3]
+    # the 25 mhz floor is the quantization, turned by the stage's own response at each bin once
+    # its transient has gone
+    fit = stage_fit(feedback_c=160e-12)
+    floors = command.plan_floors(rnm.Plan([1638, 8192], settle=3e-6), baseband.stage(fit))
+    response = {offset: abs(baseband.transimpedance(fit, offset)) for offset in (750e3, 875e3, 500e3)}
+    third, fifth = (20 * math.log10(response[750e3] / response[offset]) for offset in (875e3, 500e3))
+    assert third > 0.3 and fifth < -0.9
+    assert floors[8192][3] == pytest.approx(55.475 + third, abs=0.02)
+    assert floors[8192][5] == pytest.approx(59.912 + fifth, abs=0.02)
+    assert 40 < floors[1638][3] < floors[8192][3]
+
+
+@pytest.mark.parametrize("first, second, count", [(47.9, 60.0, 1), (60.0, 47.9, 1), (48.0, 60.0, 2)])
+def test_floor_words_take_the_lower_floor(first, second, count):
+    floors = {1638: {3: first, 5: second}, 8192: {3: 55.5, 5: 59.9}}
+    assert command.floor_words(floors) == count
+
+
+def sweep_record(plan_file, record_file, short=None, garbled=False):
+    """What the model writes for a plan: the three tones at 0.1, 1e-3 and 3e-3 and a
+    line as large as the wanted tone at 2 LO + 750 kHz, for every word."""
+    entries = [line.split() for line in Path(plan_file).read_text().splitlines()]
+    settle, span, sample = (float(value) for name, value in entries[:3])
+    words = [int(entry[1]) for entry in entries if entry[0] == "word"]
+    lines = ["ftw time baseband"]
+    for word in words:
+        count = int(round(span / sample)) - (word == short)
+        time = settle + 25e-12 + np.arange(count) * sample
+        lo = rnm.lo_frequency(word)
+        values = (0.1 * np.sin(2 * math.pi * 750e3 * time) + 1e-3 * np.sin(2 * math.pi * 875e3 * time + 1)
+                  + 3e-3 * np.sin(2 * math.pi * 500e3 * time + 2) + 0.1 * np.sin(2 * math.pi * (2 * lo + 750e3) * time))
+        lines += [f"{word} {when:.12e} {value:.9e}" for when, value in zip(time, values)]
+    if garbled:
+        lines[5] = lines[5].replace("e", "x", 1)
+    Path(record_file).write_text("\n".join(lines) + "\n")
+
+
+def fake_model(monkeypatch, **faults):
+    monkeypatch.setattr(rnm, "build", lambda folder, simulator: ["model_bench"])
+
+    def run(command, directory, log, time_limit):
+        plan = next(argument for argument in command if argument.startswith("+plan="))[6:]
+        record = next(argument for argument in command if argument.startswith("+record="))[8:]
+        sweep_record(plan, record, **faults)
+
+    monkeypatch.setattr(rnm, "_run", run)
+
+
+def test_sweep_reads_its_words_a_chunk_at_a_time(tmp_path, monkeypatch):
+    fake_model(monkeypatch)
+    plan = rnm.Plan([1638, 2158, 8192], record=16e-6, sample=command.SWEEP_SAMPLE)
+    figures = command.model_run(tmp_path, ideal_parameters(), plan, "verilator", chunk=2)
+    assert sorted(figures) == [1638, 2158, 8192]
+    for entry in figures.values():
+        assert entry["gain_db"] == pytest.approx(20 * math.log10(10), abs=0.01)
+        assert entry["hr3_db"] == pytest.approx(40, abs=0.02)
+        assert entry["hr5_db"] == pytest.approx(20 * math.log10(100 / 3), abs=0.02)
+    assert not (tmp_path / "model_record.txt").exists()
+    steps = [line.split()[0] for line in (tmp_path / "model_cpu.txt").read_text().splitlines()]
+    assert steps == ["model_build_verilator", "model_run"]
+
+
+@pytest.mark.parametrize("fault", [{"short": 2158}, {"garbled": True}])
+def test_sweep_with_a_short_or_garbled_record_fails(tmp_path, monkeypatch, fault):
+    fake_model(monkeypatch, **fault)
+    plan = rnm.Plan([1638, 2158, 8192], record=16e-6, sample=command.SWEEP_SAMPLE)
+    with pytest.raises(RecordError):
+        command.model_run(tmp_path, ideal_parameters(), plan, "verilator", chunk=2)
+
+
+def test_sweep_plan_keeps_the_tones_on_bins(tmp_path):
+    plan = rnm.Plan(command.SWEEP_WORDS, record=command.SWEEP_RECORD, sample=command.SWEEP_SAMPLE)
+    plan.write(tmp_path / "plan.txt")
+    assert plan.record / plan.sample == pytest.approx(round(plan.record / plan.sample), abs=1e-6)
 
 
 def test_command_without_signoff_fails(monkeypatch, tmp_path):

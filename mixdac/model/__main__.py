@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import math
 import os
 import resource
@@ -17,19 +18,32 @@ USAGE = "usage: python3 -m mixdac.model {lo_sweep|mix13|mix5|mix25}"
 
 SWEEP_WORDS = np.unique(np.round(np.linspace(1638, 8192, 64)).astype(int)).tolist()
 SWEEP_CURVE = "lo_sweep.csv"
+# a long record puts the close-in spurs of every word many bins from the tones
+SWEEP_RECORD = 320e-6
+# one sample a clock period, so every image of a product about the clock aliases
+# onto a product that the reader fits, and the average nulls the clock's multiples
+SWEEP_SAMPLE = 1 / rnm.CLOCK
+# words a model run, so that no record grows past a few tens of megabytes
+SWEEP_CHUNK = 8
+# a word counts in floor_48db_words when both its floors reach this
+FLOOR_DB = 48.0
 # the transistor decks' words, as their word tables set them
 WORDS = {"mix13": 4443, "mix5": 1638, "mix25": 8192}
 
 
+def cpu_seconds():
+    """User and system seconds of this process and its finished child processes."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
+
+
 @contextmanager
 def timed(folder, step):
-    """Add the step's cpu seconds (its child processes) and wall seconds to model_cpu.txt."""
-    before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.time()
+    """Add the step's cpu seconds (its own and its child processes') and wall seconds to model_cpu.txt."""
+    before, start = cpu_seconds(), time.time()
     yield
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     with open(Path(folder) / "model_cpu.txt", "a") as handle:
-        handle.write(f"{step} {cpu:.1f} {time.time() - start:.1f}\n")
+        handle.write(f"{step} {cpu_seconds() - before:.1f} {time.time() - start:.1f}\n")
 
 
 def signoff_paths():
@@ -61,14 +75,14 @@ def baseband_run(paths):
     return baseband.fit(baseband.read(folder / "response.txt"))
 
 
-def transistor_run(paths, bench):
-    """The bench's transistor deck, read by the post's own reader."""
+def transistor_run(paths, bench, stage):
+    """The bench's transistor deck, read by the post's own reader, with floors through the stage."""
     folder = paths["dir"]
     deck = spice.write_deck(spice.BENCHES / f"{bench}.sp", folder, paths["header"], paths["netlist"])
     with timed(folder, bench):
         spice.run(deck, folder)
     post.check_log((folder / f"{bench}.log").read_text(errors="replace"))
-    return post.figures(bench, post.read_record(folder / "record.txt"))
+    return post.figures(bench, post.read_record(folder / "record.txt"), stage)
 
 
 def parameters(core_fit, baseband_fit):
@@ -115,12 +129,19 @@ def block_figures(core_fit, baseband_fit):
     }
 
 
-def model_run(folder, model_parameters, plan, simulator):
+def model_run(folder, model_parameters, plan, simulator, chunk=SWEEP_CHUNK):
+    """Figures of every word of the plan, a chunk of words a run; each record goes once it is read."""
+    folder = Path(folder)
     with timed(folder, f"model_build_{simulator}"):
         command = rnm.build(folder, simulator)
+    figures = {}
     with timed(folder, "model_run"):
-        record = rnm.simulate(command, model_parameters, plan, folder)
-    return rnm.tone_figures(record, plan)
+        for first in range(0, len(plan.words), chunk):
+            part = dataclasses.replace(plan, words=plan.words[first:first + chunk])
+            record = rnm.simulate(command, model_parameters, part, folder)
+            (folder / "model_record.txt").unlink()
+            figures |= rnm.tone_figures(record, part)
+    return figures
 
 
 def worst_rejection(figures):
@@ -129,11 +150,17 @@ def worst_rejection(figures):
                key=lambda pair: pair[0])
 
 
-def plan_floors(plan):
-    """{word: {harmonic: dB}} of an ideal staircase through the plan."""
+def plan_floors(plan, stage):
+    """{word: {harmonic: dB}} of an ideal staircase through the plan and the stage, sampled as the model records."""
     tones = [(harmonic, offset) for harmonic, offset, _ in plan.tones]
-    return {word: floor.rejection(word, tones, plan.settle, plan.settle + plan.record, plan.first_code())
+    return {word: floor.rejection(word, tones, plan.settle, plan.settle + plan.record, plan.first_code(),
+                                  stage=stage, sample=plan.sample)
             for word in plan.words}
+
+
+def floor_words(floors, level=FLOOR_DB):
+    """Number of words whose lower floor is level or more."""
+    return sum(min(entry.values()) >= level for entry in floors.values())
 
 
 def write_curve(path, figures, floors):
@@ -152,11 +179,14 @@ def lo_sweep():
     (paths["dir"] / "model_cpu.txt").write_text("")
     core_fit = core_run(paths)
     baseband_fit = baseband_run(paths)
-    plan = rnm.Plan(SWEEP_WORDS)
+    plan = rnm.Plan(SWEEP_WORDS, record=SWEEP_RECORD, sample=SWEEP_SAMPLE)
     # verilator, whose build time the 64 words repay
     figures = model_run(paths["dir"], parameters(core_fit, baseband_fit), plan, "verilator")
-    floors = plan_floors(plan)
+    with timed(paths["dir"], "floors"):
+        floors = plan_floors(plan, baseband.stage(baseband_fit))
     write_curve(paths["dir"] / SWEEP_CURVE, figures, floors)
+    with open(paths["dir"] / "model_cpu.txt", "a") as handle:
+        handle.write(f"total {cpu_seconds():.1f}\n")
     worst, word = worst_rejection(figures)
     harmonic = 3 if figures[word]["hr3_db"] <= figures[word]["hr5_db"] else 5
     top = max(figures)
@@ -165,6 +195,7 @@ def lo_sweep():
         "hr_worst_floor_db": floors[word][harmonic],
         "hr_worst_lo_mhz": rnm.lo_frequency(word) / 1e6,
         "floor_lowest_db": min(min(entry.values()) for entry in floors.values()),
+        "floor_48db_words": floor_words(floors),
         "hr3_25m_db": figures[top]["hr3_db"],
         "hr3_25m_floor_db": floors[top][3],
         "hr5_25m_db": figures[top]["hr5_db"],
@@ -184,7 +215,8 @@ def model_plan(bench):
 def model_levels(record, bench):
     window = post.BENCHES[bench]
     time, output = record[WORDS[bench]]
-    return post.tone_levels(time, output, window.start, window.stop, window.tones)
+    products = post.plan_products(rnm.lo_frequency(WORDS[bench]), post.offsets(window))
+    return post.tone_levels(time, output, window.start, window.stop, window.tones, products)
 
 
 def compared(bench):
@@ -193,7 +225,7 @@ def compared(bench):
     (paths["dir"] / "model_cpu.txt").write_text("")
     core_fit = core_run(paths)
     baseband_fit = baseband_run(paths)
-    transistors = transistor_run(paths, bench)
+    transistors = transistor_run(paths, bench, baseband.stage(baseband_fit))
     # icarus, which builds in a second for a single word
     with timed(paths["dir"], "model_build_icarus"):
         command = rnm.build(paths["dir"], "icarus")

@@ -1,9 +1,11 @@
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
+from mixdac.model import spice
 from mixdac.model.spice import read_table
 from mixdac.post import RecordError
 
@@ -57,6 +59,26 @@ def ota_response(frequency, gain, pole1, pole2=0.0):
     s = 2j * math.pi * np.asarray(frequency)
     response = gain / (1 + s / pole1)
     return response / (1 + s / pole2) if pole2 else response
+
+
+def stage(fit):
+    """Numerator and denominator in s of v_out over the commutated current i_inp - i_inn.
+
+    From the model's node equations, (C_bb + C_f) s v_inp = i_inp + (v_bbn - v_inp) / R_f + C_f s v_bbn
+    and the same for inn against bbp, with v_out = A(s) (v_inp - v_inn) and bbp = -bbn = v_out / 2:
+    v_out / i = A0 / (((C_bb + C_f) s + 1 / R_f)(1 + s/p1)(1 + s/p2) + A0 (1 / R_f + s C_f)).
+    """
+    conductance = 1 / fit.feedback_r
+    ota = np.polymul([1 / fit.ota_pole1, 1.0], [1 / fit.ota_pole2, 1.0] if fit.ota_pole2 else [1.0])
+    node = np.polymul([fit.input_c + fit.feedback_c, conductance], ota)
+    return np.array([fit.ota_gain]), np.polyadd(node, fit.ota_gain * np.array([fit.feedback_c, conductance]))
+
+
+def transimpedance(fit, frequency):
+    """The stage's v_out over i_inp - i_inn at each frequency (ohm, complex)."""
+    numerator, denominator = stage(fit)
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    return np.polyval(numerator, s) / np.polyval(denominator, s)
 
 
 def _misfit(frequency, data, model):
@@ -155,3 +177,28 @@ def fit(record, units=UNITS_ON):
     if result.gate_stray < 0:
         raise RecordError(f"the gate's load outside the core fits as {result.gate_stray:.4g} F, below zero")
     return result
+
+
+def fit_in_run(directory):
+    """The fit at a deck run's own corner: the baseband bench with the run's header and cells.
+
+    The header is every line of the run's run.sp before it includes cells.spice,
+    and the bench runs in the folder baseband/ of the run.
+    """
+    directory = Path(directory)
+    deck, cells = directory / "run.sp", directory / "cells.spice"
+    for path in (deck, cells):
+        if not path.is_file():
+            raise RecordError(f"{path} is missing")
+    lines = deck.read_text(errors="replace").splitlines()
+    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if not ends:
+        raise RecordError(f"{deck} does not include cells.spice")
+    folder = directory / "baseband"
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    # the first line of run.sp is its title
+    header.write_text("\n".join(lines[1:ends[0]]) + "\n")
+    bench = spice.write_deck(spice.BENCHES / "model_baseband.sp", folder, header, cells)
+    spice.run(bench, folder)
+    return fit(read(folder / "response.txt"))

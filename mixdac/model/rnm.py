@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from mixdac import post, sequence
-from mixdac.post import RecordError, amplitude
+from mixdac.post import RecordError
 
 SOURCES = [Path(__file__).resolve().parents[2] / "model" / name for name in ("channel_model.sv", "model_bench.sv")]
 CLOCK = 200e6
@@ -194,10 +194,13 @@ def read_record(path, plan):
 
 
 def tone_figures(record, plan):
-    """Gain of the wanted tone and rejection of the others, for each word."""
+    """Gain of the wanted tone and rejection of the others, for each word, read jointly with the plan's products."""
     figures = {}
+    tones = {index: abs(offset) for index, (_, offset, _) in enumerate(plan.tones)}
     for word, (time, output) in record.items():
-        levels = [amplitude(time, output, offset) / level for _, offset, level in plan.tones]
+        products = post.plan_products(lo_frequency(word), [offset for _, offset, _ in plan.tones])
+        levels = post.tone_levels(time, output, plan.settle, plan.settle + plan.record, tones, products)
+        levels = [levels[index] / level for index, (_, _, level) in enumerate(plan.tones)]
         if levels[0] <= 0:
             raise RecordError(f"word {word} has no wanted tone at its output")
         entry = {"gain_db": 20 * math.log10(levels[0])}

@@ -23,7 +23,8 @@ point and each line ending in a space. The log is from a clean run, and its
 "Initial Transient Solution" must not be taken for the transient operating-point
 fallback.
 
-The synthetic mixing records of tests/test_post.py, the d_source tables of
+The synthetic mixing records of tests/test_post.py, the model records and run
+folders of tests/test_model.py, the d_source tables of
 tests/test_sequence.py, and the vectors and stub sequencers of
 tests/test_vectors.py and tests/test_logic.py are written to pytest's temporary
 folders at run time.
