@@ -395,3 +395,86 @@ ff_cold. Its findings keep the names R4-1 to R4-8.
      - README and datasheet rewritten from the clean-clone run, the pending
        list extended, the decks without a ``.lib`` line.
      - ``signoff/pending``; this table.
+
+A review of the landing that made the rejection figures trustworthy reran CI
+on a clean clone, compared the model with the transistors at three corners,
+and had one reader go through the band-edge plan. Its findings keep the names
+R6-1 to R6-9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - The floor multiplied the ideal staircase by the tones and read the
+       product unfiltered, so it measured the window's leakage of products
+       near 2 LO that the channel never passes (word 2158: 37.1 and 36.0 dB
+       against the model's HR5 of 53.8 dB).
+     - serious
+     - the floor passes the product through the baseband stage that the
+       model fits at the same corner (deck benches fit it from their own run
+       folder), and one reader fits the tones jointly with every product of
+       the plan up to third order, for channel and floor alike.
+     - ``tests/test_floor.py`` and ``tests/test_post.py`` (a strong tone
+       near 2 LO that no longer moves a bin, the ideal model reading its own
+       floor within 0.1 dB, garbled and short records); every HR figure's
+       floor in the channel run.
+   * - R6-2
+     - No word of the band-wide sweep had its floor 20 dB past its figure;
+       the worst (6.59 MHz, 36.4 dB) lay 0.7 dB from it.
+     - serious
+     - lo_sweep records 320 us a word.
+     - row sweep_floor (at least 60 of 64 words with the floor at 48 dB or
+       more); the band row read with the range that its floor allows.
+   * - R6-3
+     - The stagger and tone-level cases were judged on the old tone plan,
+       and the stagger case's 0.3 dB lies under CI's solver error.
+     - minor
+     - both reran on the present plan and design, the staggered lines and
+       mix25 itself at reltol 2.5e-4.
+     - ``make stagger`` and ``make tone-level`` (``runs/``); the pending row
+       ``stagger`` only while the figure moves beyond its case.
+   * - R6-4
+     - C_bb of 300 pF was refused because the start-up record ended while
+       the common mode drifted.
+     - serious
+     - a reset precharge of the inputs (R6-6 to R6-8); C_bb of 300 pF a side.
+     - row startup at every corner.
+   * - R6-5
+     - A larger C_bb raises the OTA's noise gain (1.47 to 2.38 at 750 kHz
+       for 150 pF more at tt) and cuts the differential margin.
+     - serious
+     - long first-stage loads, whose flicker noise was 61 % of the stage's,
+       smaller Miller capacitors, and the fixed loads at 45 % of the tail
+       (design notes, "The band edge at 38 dB").
+     - ``make band-edge``; rows nf_dsb, ota_pm, cmfb_pm and power_25m.
+   * - R6-6
+     - A precharge from vcm is too weak, or drags vcm and leaves g off its
+       bias at release.
+     - serious
+     - four replica units a side, on only in reset, hold inp and inn at the
+       units' trip point, and open before the gate-bias bypass.
+     - rows startup and precharge_order at every corner.
+   * - R6-7
+     - Holding bbp and bbn as well opens both OTA loops.
+     - serious
+     - only inp and inn are held, so the CMFB keeps the outputs at cm_ref.
+     - row startup (the output common mode).
+   * - R6-8
+     - A late iref defeats the precharge.
+     - minor
+     - iref present before reset release is a condition of use.
+     - ``make iref-late`` (``runs/startup_iref_late.txt``); the datasheet's
+       operating conditions.
+   * - R6-9
+     - The model read HR5 at 25 MHz 2.0 to 3.3 dB high.
+     - minor
+     - the model's terms of the rejection-evidence work (gate coupling to
+       x, sign-edge charge, source resistance).
+     - ``make model-hr25`` (``runs/model_hr25.txt``); pending
+       ``model-hr25``.

@@ -717,3 +717,97 @@ harmonic differently, which the model's single set of edges cannot show,
 although a difference between the half periods alone leaves the differential
 figure as it is. What sets the rest is not found, and the row stays pending as
 `model-hr25`.
+
+## The band edge at 38 dB
+
+The baseband side was taken up again with a budget for noise and power. An AC
+run of the baseband stage loaded by two half cores (`make band-edge`, on
+095dae9 in `runs/band_edge_095dae9.txt`) gives the common-mode input
+impedance at 5 MHz at ff_cold against added C_bb, the noise gain from the
+OTA's input to the output at 750 kHz at tt, and the model's HR3 at a 5 MHz LO
+at ff_cold against C_bb and against the units' output conductance.
+
+| Added C_bb | Z_cm at 5 MHz, ff_cold | Noise gain at 750 kHz, tt | Model HR3, HR5 at 5 MHz, ff_cold |
+|---|---|---|---|
+| 0 | 291 ohm | 1.47 | 32.8, 41.5 dB |
+| 50 pF | 201 ohm | 1.73 | 35.3, 43.0 dB |
+| 100 pF | 153 ohm | 2.04 | 37.4, 44.0 dB |
+| 150 pF | 124 ohm | 2.38 | 39.1, 44.6 dB |
+| 200 pF | 104 ohm | 2.73 | |
+
+HR3 follows about 0.85 of 20 log of the impedance's ratio. Halving the units'
+output conductance instead reads 38.5 dB in the model, and three quarters of
+it 35.2 dB. The slices were left as they are, and C_bb carries the change.
+
+At 750 kHz the OTA's first-stage loads were 61 % of the stage's output noise
+(almost all flicker), R_f 21 % and the pair 12 %, so a larger noise gain
+called for quieter loads rather than more current. The loads are now long
+(the fixed part at L of 4 um from a reference of its own length, the steered
+part at 2 um), which took the noise figure at 25 MHz from 9.72 to 8.6 dB with
+250 pF and to 9.2 dB with 300 pF.
+
+Four failures came on the way, each from a stability or mixing run:
+
+- C_bb of 150 pF in lvt gate capacitance under 100 pF of MIM keeps 93 % of
+  its capacitance at 0.78 V at ss_cold (an AC run of the device), but its
+  voltage dependence distorts the LO-rate ripple at inp and inn. mix25 at
+  ss_hot read HR3 and HR5 of 33.8 and 22.9 dB, and mix5 at ff_cold 35.0 and
+  36.6 dB against the model's 39.3 and 44.7 dB; the same circuit with C_bb
+  all MIM read 42.3 and 44.2 dB at ss_hot (records of the working tree
+  before attempt 1, in `runs/band_edge_attempts.txt`). C_bb is MIM alone,
+  at three times the area of 100 pF.
+- The differential margin fell from 71 to 53 degrees at ff_cold, because
+  C_bb puts a pole at R_f (C_f + C_bb), near 370 kHz, under the loop's
+  crossover, against the zero at R_f C_f (5 MHz). Miller capacitors of 2.2
+  in place of 4.5 pF move the crossover past the zero (57 to 61 degrees).
+- The steered loads at L of 4 um put a slow pole at cmc, and the CMFB margin
+  fell to 41.5 degrees with the smaller Miller capacitors. At L of 2 um it is
+  57 degrees or more.
+- With three quarters of each load fixed, the OTA latched at ss_cold with
+  its inputs at 1.58 V: the anti-latch clamps carry at most the tail's
+  108 uA there, under the 150 uA that the fixed loads sink. The fixed part
+  stays under half of the tail.
+
+Attempt 1 (84013cf) held the fixed loads at half of the tail. The running
+channel's x then sat 14 to 16 mV above vcm, because the fixed half carries a
+little more than half of the tail and the CMFB's finite gain leaves that as
+a common-mode offset, and HR3 at 25 MHz at ss_hot read 42.4 dB against 42.7
+before. Variants with the pair at its old width (42.4 dB), with the old
+Miller capacitors (42.3 dB) and with 300 pF (42.4 dB) did not move it, while
+the old OTA with 250 pF read 42.75 dB with x 5 mV below vcm. With the fixed
+part at 45 % of the tail, x lies within 1 mV of vcm at ss_hot.
+
+| Attempt | Commit | mix5, ff_cold: HR3, HR5 (model) | mix25, ss_hot: HR3, HR5 | mix25, tt: HR3, HR5, power | Noise figure at 25, 13.56, 6.78 MHz, tt | OTA, CMFB margin, worst | Start-up, worst |
+|---|---|---|---|---|---|---|---|
+| before | 095dae9 | 32.2, 41.4 dB (32.8, 41.5) | 42.7, 44.5 dB | 45.4, 48.7 dB, 4.70 mW | 9.72, 9.59, 9.77 dB | 71.4, 89.9 deg | 0.95 us |
+| 1: 250 pF, long loads, wider pair, Miller 2.2 pF, precharge | 84013cf | 38.1, 44.4 dB (38.8, 44.4) | 42.4, 44.3 dB | 46.0, 48.0 dB, 4.71 mW | 8.59, 8.47, 8.71 dB | 59.6, 56.5 deg | 0.78 us |
+| 2: 300 pF, pair as before, fixed loads at 45 % | d0e6a23 | 39.1, 44.9 dB (39.8, 44.9) | 42.7, 44.5 dB | 46.0, 48.0 dB, 4.71 mW | 9.21, 9.08, 9.29 dB | 57.2, 57.6 deg | 0.78 us |
+
+Attempt 2 is taken. It meets 38 dB at the band edge, holds HR3 at 25 MHz at
+ss_hot at its earlier value, keeps the noise figure under 9.8 dB and the
+analog power under 5.2 mW, and misses the 40 dB aim by 0.9 dB; the model
+puts the rest on the slices' output conductance (three quarters of it gives
+about 2 dB more). The records are in `runs/band_edge_attempts.txt`, and
+`make band-edge` on the final circuits in `runs/band_edge.txt`.
+
+The slip of the slices' NMOS at 0.15 um, which the model's band rejection
+caught at 26.9 dB before, now leaves it at 34.1 dB (lo_sweep at tt on a
+patched copy), above the 28 dB limit. The same slip takes the weight
+compression to 0.987 at ff_cold and 0.989 at ss_hot, under 0.99, so the
+planted fault now names that row.
+
+## Reset precharge of the baseband inputs
+
+C_bb charges through R_f at power-up. With 250 pF and no precharge the
+start-up bench at ss_cold was refused, still drifting at 8.0 mV/us at the
+end of its 2 us record. While rst_n is low, four replica units a side, with
+their input on their output and their switches on, now hold inp and inn at
+the units' trip point, which is where the running channel keeps them; bbp and
+bbn are left to the CMFB. They open before the gate-bias bypass, whose
+release runs through a slow inverter (1.4 to 3.6 ns later over the corners,
+row precharge_order). With 300 pF the start-up settles within 0.54 to
+0.78 us at every corner. If iref arrives 2 us after the supply, the outputs
+sit off their common mode until it does, and the inputs follow them after
+release: at ss_cold the record still drifts by 1.4 mV/us at its end, and at
+ff_cold it settles at 2.8 us (`make iref-late`). iref must be present before
+reset is released.
