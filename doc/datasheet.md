@@ -17,9 +17,10 @@ The sequencer's 13-line thermometer code and sign are retimed inside the
 channel by 14 identical flip-flops on one local clock line, and each line's
 driver switches its slice. The slices' summed current at x is commutated to the
 inputs of a two-stage Miller OTA with CMFB, whose R_f (1.6 kOhm) and C_f (20 pF)
-turn it into the baseband voltage, with C_bb (100 pF a side) taking the LO-rate
-current. The same vcm is the OTA's common-mode reference, so an enabled slice
-passes no DC current into the baseband stage.
+turn it into the baseband voltage, with C_bb (300 pF a side) taking the LO-rate
+current and holding x's common-mode ripple down at the low end of the band. The
+same vcm is the OTA's common-mode reference, so an enabled slice passes no DC
+current into the baseband stage.
 
 ```
           rf ──C_ac──┬── g ───────────────┐
@@ -52,8 +53,8 @@ Channel (circuits/channel.spice):
 | therm0 .. therm12 | in | thermometer code from the sequencer |
 | sign | in | LO sign from the sequencer |
 | clk | in | 200 MHz clock |
-| rst_n | in | reset, active low, shared with the sequencer |
-| iref | in | 10 uA bias reference current, sourced into the pin |
+| rst_n | in | reset, active low, shared with the sequencer; holds g at vcm and the baseband inputs at the units' trip point |
+| iref | in | 10 uA bias reference current, sourced into the pin, present before rst_n is released |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 Sequencer (rtl/sequencer.sv):
@@ -80,7 +81,8 @@ Sequencer (rtl/sequencer.sv):
 | LO frequency | 5 | | 25 | MHz |
 
 The code lines reach the channel through sky130_fd_sc_hd__buf_2 cells on a
-supply of their own, as in every bench.
+supply of their own, as in every bench. iref must reach its value before rst_n
+is released, since the baseband stage's output common mode waits for it.
 
 ## Electrical characteristics
 
@@ -88,7 +90,7 @@ Every figure is the worst over the specification's corners (tt at 1.8 V and 27 C
 ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 125 C, ff_cold at 1.98 V and
 -40 C, with resistors and capacitors at their matching extremes) or over the 8
 fixed-seed mismatch samples at tt, from the clean-clone CI run of commit
-4cd0dae. The source column says what was simulated: the extracted core (the
+575ba73. The source column says what was simulated: the extracted core (the
 channel with the drawn core extracted from its layout and every other block
 from its schematic), the schematic, or the model. Each rejection figure comes
 with the range that its plan's floor allows (see Measurement of rejection),
@@ -96,33 +98,35 @@ and the solver's own error of about 0.6 dB comes on top.
 
 | Parameter | Conditions | Limit | Worst | At | Range | Source |
 |---|---|---|---|---|---|---|
-| Third-harmonic rejection | 25 MHz LO | at least 34 dB | 42.7 dB (floor allows 40.9 to 45.0) | ss_hot | 42.7 to 45.5 | extracted core |
-| Fifth-harmonic rejection | 25 MHz LO | at least 34 dB | 44.5 dB (floor allows 43.1 to 46.1) | ss_hot | 44.5 to 49.3 | extracted core |
-| Third-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 43.2 dB (41.3 to 45.7) | sample 6 | 43.2 to 47.4 | extracted core |
-| Fifth-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 47.4 dB (45.5 to 49.7) | sample 6 | 47.4 to 50.8 | extracted core |
-| Harmonic rejection over the band | worse of HR3 and HR5, 64 words from 5 to 25 MHz, tt | at least 28 dB | 36.7 dB (floor 37.1 allows 30.8 and up) | 6.59 MHz | | model |
-| Conversion gain | 25 MHz LO, 50 ohm source open-circuit voltage to bbp - bbn | 12 to 24 dB | 15.4 dB | ss_cold | 15.4 to 19.7 | extracted core |
-| Conversion gain | 13.56 MHz channel (ftw 4443) | 12 to 24 dB | 15.6 dB | ss_cold | 15.6 to 19.8 | extracted core |
-| Conversion gain | 13.56 MHz channel, tt | 12 to 24 dB | 17.8 dB | tt | | extracted core |
-| Model against transistors | conversion gain, 13.56 MHz channel, one plan and one reader | within 1 dB | +0.06 dB | ff_cold | +0.02 to +0.06 | model, extracted core |
-| Model against transistors | HR3 and HR5, 5 MHz LO (project rows) | within 1.5 dB | +0.56, +0.15 dB | ff_cold | | model, extracted core |
-| Analog power | 25 MHz LO, tt, sequencer excluded | at most 12 mW | 4.70 mW | tt | | extracted core |
-| OTA differential phase margin | with feedback network and commutator load | at least 55 deg | 71.3 deg | ff_cold | 71.3 to 76.8 | extracted core |
-| CMFB phase margin | | at least 45 deg | 89.9 deg | ff_cold | 89.9 to 95.0 | extracted core |
-| Start-up | supply and iref ramp to g and the output common mode within 10 mV, reset released at 1 us | at most 100 us | 0.95 us | ss_cold | 0.65 to 0.95 | extracted core |
-| DSB noise figure, estimate from .noise | 25 MHz LO, tt | at most 10 dB (stretch) | 9.72 dB | tt | | extracted core |
-| Third-harmonic rejection | 5 MHz LO (project row) | at least 28 dB | 32.2 dB (floor allows 30.7 to 34.2) | ff_cold | | extracted core |
-| Fifth-harmonic rejection | 5 MHz LO (project row) | at least 28 dB | 41.4 dB (37.9 to 47.3) | ff_cold | | extracted core |
-| x - vcm | 25 MHz LO (project row) | within 100 mV | 12.3 mV | ss_cold | -9.9 to 12.3 | extracted core |
-| x - vcm, mismatch | 8 samples at tt (project row) | within 100 mV | -16.7 mV | sample 1 | -16.7 to 0.5 | extracted core |
-| Commutator switch on-resistance | in place, into the baseband stage (project row) | at most 60 ohm | 50.8 ohm | ss_hot | 9.1 to 50.8 | extracted core |
-| Weight compression | G(12)/12 over G(5)/5 into the baseband stage (project row) | at least 0.99 | 0.992 | ss_hot | 0.992 to 0.996 | extracted core |
+| Third-harmonic rejection | 25 MHz LO | at least 34 dB | 42.7 dB (floor allows 40.9 to 45.0) | ss_hot | 42.7 to 47.2 | extracted core |
+| Fifth-harmonic rejection | 25 MHz LO | at least 34 dB | 44.5 dB (floor allows 43.2 to 46.1) | ss_hot | 44.5 to 49.0 | extracted core |
+| Third-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 45.4 dB (43.1 to 48.7) | sample 8 | 45.4 to 46.7 | extracted core |
+| Fifth-harmonic rejection, mismatch | 25 MHz LO, 8 samples at tt | at least 30 dB | 47.9 dB (45.9 to 50.4) | sample 8 | 47.9 to 50.0 | extracted core |
+| Harmonic rejection over the band | worse of HR3 and HR5, 64 words from 5 to 25 MHz, 320 us a word, tt | at least 28 dB | 44.4 dB (floor 54.1 allows 42.0 to 47.9) | 5.00 MHz | | model |
+| Conversion gain | 25 MHz LO, 50 ohm source open-circuit voltage to bbp - bbn | 12 to 24 dB | 15.5 dB | ss_cold | 15.5 to 19.7 | extracted core |
+| Conversion gain | 13.56 MHz channel (ftw 4443) | 12 to 24 dB | 15.7 dB | ss_cold | 15.7 to 19.9 | extracted core |
+| Conversion gain | 13.56 MHz channel, tt | 12 to 24 dB | 17.9 dB | tt | | extracted core |
+| Model against transistors | conversion gain, 13.56 MHz channel, one plan and one reader | within 1 dB | +0.06 dB | tt | +0.05 to +0.06 | model, extracted core |
+| Model against transistors | HR3 and HR5, 5 MHz LO (project rows) | within 1.5 dB | +0.75, +0.02 dB | ff_cold | | model, extracted core |
+| Analog power | 25 MHz LO, tt, sequencer excluded | at most 12 mW | 4.71 mW | tt | | extracted core |
+| OTA differential phase margin | with feedback network and commutator load | at least 55 deg | 57.2 deg | ff_cold | 57.2 to 61.1 | extracted core |
+| CMFB phase margin | | at least 45 deg | 57.6 deg | ff_cold | 57.6 to 64.5 | extracted core |
+| Start-up | supply and iref ramp to g and the output common mode within 10 mV, reset released at 1 us | at most 100 us | 0.78 us | ss_cold | 0.54 to 0.78 | extracted core |
+| Input precharge ahead of the gate-bias bypass | at reset release (project row) | at least 0.5 ns | 1.40 ns | ff_cold | 1.40 to 3.65 | extracted core |
+| DSB noise figure, estimate from .noise | 25 MHz LO, tt | at most 10 dB (stretch) | 9.21 dB | tt | | extracted core |
+| Third-harmonic rejection | 5 MHz LO (project row) | at least 28 dB | 39.3 dB (floor allows 35.8 to 45.3) | ff_cold | | extracted core |
+| Fifth-harmonic rejection | 5 MHz LO (project row) | at least 28 dB | 44.8 dB (40.1 to 55.4) | ff_cold | | extracted core |
+| Band-wide floor | words of 64 whose floor is 48 dB or more (project row) | at least 60 | 64 (lowest 48.2 dB) | tt | | model |
+| x - vcm | 25 MHz LO (project row) | within 100 mV | 14.8 mV | ss_cold | 0.2 to 14.8 | extracted core |
+| x - vcm, mismatch | 8 samples at tt (project row) | within 100 mV | -12.4 mV | sample 1 | -12.4 to 7.2 | extracted core |
+| Commutator switch on-resistance | in place, into the baseband stage (project row) | at most 60 ohm | 53.0 ohm | ss_hot | 9.4 to 53.0 | extracted core |
+| Weight compression | G(12)/12 over G(5)/5 into the baseband stage (project row) | at least 0.99 | 0.993 | ss_hot | 0.993 to 0.996 | extracted core |
 | Gate attenuation step | k_in at code 12 over code 5 (project row) | within 0.4 % | 0.30 % | ff_cold | 0.19 to 0.30 % | extracted core |
 | Unit pulse error | charge-equivalent, against the code period (project row) | within 20 ps | 7.0 ps | ss_cold | 1.4 to 7.0 | schematic |
 | Unit and sign edge spread | from the clock (project row) | at most 40 ps | 18.5 ps | ss_hot | 7.8 to 18.5 | schematic |
 | Commutator both-off time | sign rising and falling (project rows) | within 40 ps | 27.9 ps | ss_cold | 1.5 to 27.9 | schematic |
 | Last-stage ramp | 20 to 80 % (project row) | at most 60 ps | 56.3 ps | ss_hot | 28.7 to 56.3 | schematic |
-| OTA tail Vds - Vdsat | at vcm (project row) | at least 100 mV | 158 mV | ss_cold | 158 to 503 | extracted core |
+| OTA tail Vds - Vdsat | at vcm (project row) | at least 100 mV | 155 mV | ss_cold | 155 to 488 | extracted core |
 
 The driver-timing rows come from a bench whose slices and commutator are
 schematics loaded with the wiring capacitance of the extracted core. The
@@ -144,8 +148,11 @@ The rejection over the band comes from the model at tt, with its unit weights,
 delays, gate load and the charge that each sign edge hands between the inputs
 from the extracted core's code steps, and its slice conductance, commutator,
 the gate's coupling to x and delay, and the baseband stage from short block
-runs at the same corner. The dotted line is the floor of the plan at each word, which the
-sequence's own close-in spurs set; near 6.6 MHz the model's figure lies on it.
+runs at the same corner. Each word is recorded for 320 us. The dotted line is the floor of the plan at each word
+through the fitted baseband stage, which the sequence's own close-in spurs set;
+HR3 falls toward the low end of the band, where C_bb's impedance at the LO
+harmonics is largest, and at 19.9 MHz (ftw 6527) it lies on its floor of
+48.2 dB.
 
 ## Tuning, clocking and reset
 
@@ -173,8 +180,16 @@ first present at rising edge c restarts the phase at 16'h1000 in cycle c, and
 the code of cycle k is launched at the falling edge after rising edge k + 4.
 
 While rst_n is low the sequencer holds every line and the sign at 0, so every
-slice is off, and a switch across R_bias holds g at vcm. rst_n must stay low
-until the supply has settled, at least 0.5 us past the end of its ramp. After
+slice is off, and a switch across R_bias holds g at vcm. Four replica units on
+each baseband input, enabled only in reset, hold inp and inn at the units' trip
+point, which charges both C_bb whatever their size; bbp and bbn are left to the
+CMFB. At release the input precharge opens first, 1.4 to 3.6 ns ahead of the
+gate-bias bypass, whose gate runs through a slow inverter. rst_n must stay low
+until the supply has settled, at least 0.5 us past the end of its ramp, and
+iref must be present before it is released. With iref arriving 2 us after the
+supply, the output common mode waits for it and the inputs follow after
+release (`make iref-late`): at ff_cold the channel settles at 2.8 us, and at
+ss_cold the record still drifts by 1.4 mV/us at its end. After
 the release the first code reaches the lines within five clock cycles, and g
 and the baseband common mode are within 10 mV of their final values at the
 times given under Electrical characteristics.
@@ -219,9 +234,9 @@ combined with the code weights of each tuning word (tt, same run).
 
 | LO | DSB noise figure | R_bias share of the front end's noise |
 |---|---|---|
-| 25 MHz | 9.72 dB | 0.5 % |
-| 13.56 MHz | 9.59 dB | 1.6 % |
-| 6.78 MHz | 9.77 dB | 5.8 % |
+| 25 MHz | 9.21 dB | 0.5 % |
+| 13.56 MHz | 9.08 dB | 1.6 % |
+| 6.78 MHz | 9.29 dB | 5.8 % |
 
 ## Layout
 
@@ -234,13 +249,17 @@ It is clean in KLayout's and Magic's DRC and matches its schematic in netgen.
 
 ![core layout](core_layout.png)
 
+The other blocks are not drawn yet. The largest of them is C_bb, 300 pF of
+MIM on each baseband input, 387 by 387 um each (0.30 mm2 for the pair), three
+times the area of the 100 pF that it replaced. lvt gate capacitance under the
+MIM would have kept the area, but its voltage dependence distorted the LO-rate
+ripple on the inputs (HR5 at 25 MHz fell to 22.9 dB at ss_hot).
+
 ## Known limits
 
 Every figure is untrimmed. The following are known and listed in
 `signoff/pending`, which CI prints.
 
-- HR3 at a 5 MHz LO at ff_cold is 32.2 dB (30.7 to 34.2 dB within its floor), above the 28 dB of the band but
-  under the 34 dB that the design aims for at the band edge.
 - The real-number model agrees with the transistors on gain at every corner, on
   HR3 and HR5 at a 5 MHz LO at ff_cold, and on HR3 at a 25 MHz LO within 0.7 dB
   at every corner, but reads HR5 at a 25 MHz LO 3.3 to 6.2 dB higher
@@ -251,7 +270,7 @@ Every figure is untrimmed. The following are known and listed in
   rf pin at -70.1, -64.2 and -60.6 dBm at the 6.78 MHz, 13.56 MHz and 25 MHz
   words, and the fourth at -78.4 and -73.2 dBm at the two ISM words
   (`runs/leakage_tt.txt`). A second channel on the same pin will need -80 dBm.
-- With the code lines staggered over 1 ns, HR5 at tt reads 0.35 dB under the
+- With the code lines staggered over 1 ns, HR5 at tt reads 0.52 dB under the
   channel as it runs, at a solver tolerance whose own error is under 0.1 dB
   (`runs/mix25_stagger_tt.txt`), beyond the 0.3 dB that the design allows for
   the sequencer's line skew.
@@ -270,13 +289,22 @@ the small even LO components, and inverting the third-harmonic tone moved HR5
 at tt by 1.4 dB.
 
 Each rejection figure is printed with its floor, the same plan through an
-ideal staircase (equal weights, no delays) of the same word and window, placed
-where the benches' sequencer puts its first code. At 25 MHz the floor is the
-staircase's own quantization (55.5 and 59.9 dB). At words whose sequence does
-not repeat within the window, the close-in spurs convert each tone onto the
-neighbouring bins, and the floor is 46.2 and 47.5 dB at 5 MHz. A figure is read
-as exact where its floor lies 20 dB past it, and elsewhere it stands for the
-range that the floor allows, since the two errors add with unknown phase. These
+ideal staircase (equal weights, no delays) of the same word, placed where the
+benches' sequencer puts its first code, filtered by the baseband stage that the
+model fits at the same corner and read on the same window. One reader serves
+the channel, the model and the floor: it fits the three tones jointly with
+every product of the plan up to third order through every LO harmonic and the
+first clock images, up to 4 LO, and leaves out any product within one bin of a
+kept line. A product near 2 LO therefore no longer leaks into the bins, and
+the floor measures what the staircase puts on the bins through the stage. At
+25 MHz the floor is the staircase's own quantization (55.5 and 59.9 dB). At
+words whose sequence does not repeat within the window, the close-in spurs
+convert each tone onto the neighbouring bins, and on the 8 us window the floor
+is 45.4 and 47.8 dB at 5 MHz. The band-wide row runs on the model, whose records are
+cheap, for 320 us a word, which puts the floor at 48 dB or more at every one of
+the 64 words. A figure is read as exact where its floor lies 20 dB past it, and
+elsewhere it stands for the range that the floor allows, since the two errors
+add with unknown phase. These
 spurs are the sequence's own, so a blocker next to one converts as a harmonic
 does. The table gives the largest line of the sequence within 1 MHz of LO,
 3 LO and 5 LO for the 64 words of the band-wide row, over a whole period of the
@@ -355,10 +383,12 @@ The solver's own error was measured with mix25 at tt and ss_hot at reltol
 (`make accuracy`, `runs/accuracy.txt`, on the design before the commutator's
 deep n-well). CI's setting reads within 0.53 dB of the tightest for every HR
 figure, with the fewest time points, and the figures scatter by up to 1.0 dB
-between settings at tt and 0.3 dB at ss_hot. On the design of the run named
-above, CI's setting reads HR3 0.42 dB (tt) and 0.56 dB (ss_hot) below reltol
-2.5e-4, and HR5 within 0.17 dB. The rejection figures are therefore good to
-about 0.6 dB, besides the range that each floor allows. At reltol 2.5e-4,
+between settings at tt and 0.3 dB at ss_hot. In the inversion runs of 4066e4c, CI's
+setting read HR3 0.42 dB (tt) and 0.56 dB (ss_hot) below reltol 2.5e-4, and
+HR5 within 0.17 dB; on the circuits of the run named above, mix25 at tt at
+reltol 2.5e-4 (`make stagger`) reads HR3 and HR5 0.53 and 0.54 dB above CI's
+setting. The rejection figures are therefore good to about 0.6 dB, besides the
+range that each floor allows. At reltol 2.5e-4,
 inverting the third- or the fifth-harmonic tone moved its own bin by at most
 0.12 dB at tt and ss_hot, so no product of the tones reaches the bins. In the release review's runs
 on 277c516, resampling the record with a cubic spline in place of linear

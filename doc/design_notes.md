@@ -373,6 +373,13 @@ reltol 2.5e-4 read HR3 0.09 dB higher and HR5 0.35 dB lower than mix25 at the
 same tolerance in the accuracy runs of 4066e4c (48.32 against 48.67 dB),
 0.05 dB beyond the case's 0.3 dB, so the stagger case stays listed.
 
+Both ran again on the final band-edge circuits (17e7cb5), the staggered lines
+now beside mix25 itself at reltol 2.5e-4 in the same run. With 20 mV tones,
+HR3 and HR5 moved by +0.21 and +0.03 dB at tt and by +0.34 and -0.21 dB at
+ss_hot against mix25 at 10 mV on the same circuits, within the case's 1 dB.
+The staggered lines moved HR3 by +0.20 and HR5 by -0.52 dB at reltol 2.5e-4,
+beyond the 0.3 dB case, which stays listed.
+
 ## False operating point in the mismatch runs
 
 With the reset line, the bypass and the extracted core in the channel, the
