@@ -22,9 +22,9 @@ xm2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=0.42 nf=56 ad=81.2 as=8
 xm3a d1 bl vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 xm4a d2 bl vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 * the rest of each load is steered by the cmfb, at l = 2 so that the pole at
-* cmc stays above the common-mode crossover. the fixed part is 45 % of the tail,
-* which balances the cmfb with x near vcm, and must stay under the tail current
-* that the anti-latch clamps deliver at ss_cold.
+* cmc stays above the common-mode crossover. the fixed part sinks 45 % of its
+* side's share of the tail, which balances the cmfb with x near vcm, and must
+* stay under the current that the anti-latch clamps deliver at ss_cold.
 xm3b d1 cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xm4b d2 cmc vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 

@@ -450,8 +450,8 @@ R6-1 to R6-9.
        for 150 pF more at tt) and cuts the differential margin.
      - serious
      - long first-stage loads, whose flicker noise was 61 % of the stage's,
-       smaller Miller capacitors, and the fixed loads at 45 % of the tail
-       (design notes, "The band edge at 38 dB").
+       smaller Miller capacitors, and the fixed loads at 45 % of each side's
+       share of the tail (design notes, "The band edge at 38 dB").
      - ``make band-edge``; rows nf_dsb, ota_pm, cmfb_pm and power_25m.
    * - R6-6
      - A precharge from vcm is too weak, or drags vcm and leaves g off its

@@ -773,22 +773,24 @@ Four failures came on the way, each from a stability or mixing run:
 - With three quarters of each load fixed, the OTA latched at ss_cold with
   its inputs at 1.58 V: the anti-latch clamps carry at most the tail's
   108 uA there, under the 150 uA that the fixed loads sink. The fixed part
-  stays under half of the tail.
+  stays under half of each side's share.
 
-Attempt 1 (84013cf) held the fixed loads at half of the tail. The running
-channel's x then sat 14 to 16 mV above vcm, because the fixed half carries a
-little more than half of the tail and the CMFB's finite gain leaves that as
+Attempt 1 (84013cf) held the fixed loads at half of each side's share of the
+tail. The running channel's x then sat 14 to 16 mV above vcm, because the
+fixed half sinks a little more than that share (56 against 103 uA at ss_hot in
+the stability bench) and the CMFB's finite gain leaves the difference as
 a common-mode offset, and HR3 at 25 MHz at ss_hot read 42.4 dB against 42.7
 before. Variants with the pair at its old width (42.4 dB), with the old
 Miller capacitors (42.3 dB) and with 300 pF (42.4 dB) did not move it, while
 the old OTA with 250 pF read 42.75 dB with x 5 mV below vcm. With the fixed
-part at 45 % of the tail, x lies within 1 mV of vcm at ss_hot.
+part at 45 % of each side's share of the tail, x lies within 1 mV of vcm at
+ss_hot.
 
 | Attempt | Commit | mix5, ff_cold: HR3, HR5 (model) | mix25, ss_hot: HR3, HR5 | mix25, tt: HR3, HR5, power | Noise figure at 25, 13.56, 6.78 MHz, tt | OTA, CMFB margin, worst | Start-up, worst |
 |---|---|---|---|---|---|---|---|
 | before | 095dae9 | 32.2, 41.4 dB (32.8, 41.5) | 42.7, 44.5 dB | 45.4, 48.7 dB, 4.70 mW | 9.72, 9.59, 9.77 dB | 71.4, 89.9 deg | 0.95 us |
 | 1: 250 pF, long loads, wider pair, Miller 2.2 pF, precharge | 84013cf | 38.1, 44.4 dB (38.8, 44.4) | 42.4, 44.3 dB | 46.0, 48.0 dB, 4.71 mW | 8.59, 8.47, 8.71 dB | 59.6, 56.5 deg | 0.78 us |
-| 2: 300 pF, pair as before, fixed loads at 45 % | d0e6a23 | 39.1, 44.9 dB (39.8, 44.9) | 42.7, 44.5 dB | 46.0, 48.0 dB, 4.71 mW | 9.21, 9.08, 9.29 dB | 57.2, 57.6 deg | 0.78 us |
+| 2: 300 pF, pair as before, fixed loads at 45 % of their side | d0e6a23 | 39.1, 44.9 dB (39.8, 44.9) | 42.7, 44.5 dB | 46.0, 48.0 dB, 4.71 mW | 9.21, 9.08, 9.29 dB | 57.2, 57.6 deg | 0.78 us |
 
 Attempt 2 is taken. It meets 38 dB at the band edge, holds HR3 at 25 MHz at
 ss_hot at its earlier value, keeps the noise figure under 9.8 dB and the
