@@ -135,7 +135,9 @@ tt, run beside one of 095dae9 on an otherwise idle machine, took 567 CPU
 seconds against 525 (8 % more, with the post's stage fit and the eight
 precharge units on the inputs), so the twelve mix25 runs account for about 8
 minutes of the rise, and the rest comes from the other channel benches and the
-shared machine.
+shared machine. A second clean-clone run, of 037f4a5 (a comment and documents
+on top of 575ba73) on an otherwise idle machine, gave the same value in every
+row, both verdicts SIGNOFF PASS, and printed 169.7 CPU minutes in 36 minutes.
 
 Rows not met, and parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
