@@ -93,7 +93,7 @@ def reference(time, current, final_span=FINAL_SPAN):
 
 
 def crossing(time, values, threshold, rising, after):
-    """First time after after at which values cross threshold in the given direction."""
+    """Time of the first crossing of threshold, rising or falling, from the time after on."""
     later = np.nonzero(time >= after)[0]
     if not len(later):
         raise RecordError(f"the record ends before {after * 1e6:g} us")

@@ -9,7 +9,6 @@ import dataclasses
 import math
 import sys
 
-from mixdac import post
 from mixdac.model import rnm
 from mixdac.model.__main__ import baseband_run, core_run, model_levels, model_plan, parameters, signoff_paths, timed
 from mixdac.post import RecordError
@@ -53,11 +52,8 @@ def main():
         print(f"mixdac.model.band_edge: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"model at mix5's plan, C_bb {base.input_c * 1e12:.1f} pF and g_ds {base.slice_gds * 1e6:.2f} uS a unit")
-    print("| added C_bb (pF) | g_ds scale | HR3 (dB) | HR5 (dB) |")
-    print("|---|---|---|---|")
-    for added, scale, figures in rows:
-        print(f"| {added * 1e12:.0f} | {scale:.2f} | {figures['hr3_db']:.2f} | {figures['hr5_db']:.2f} |")
+    print(f"input_c_pf = {base.input_c * 1e12:.4f}")
+    print(f"slice_gds_us = {base.slice_gds * 1e6:.4f}")
     for added, scale, figures in rows:
         name = f"c{added * 1e12:.0f}p_gds{round(scale * 100)}"
         print(f"hr3_{name}_db = {figures['hr3_db']:.4f}")

@@ -753,7 +753,7 @@ called for quieter loads rather than more current. The loads are now long
 part at 2 um), which took the noise figure at 25 MHz from 9.72 to 8.6 dB with
 250 pF and to 9.2 dB with 300 pF.
 
-Four failures came on the way, each from a stability or mixing run:
+Five failures came on the way, each from a simulation run:
 
 - C_bb of 150 pF in lvt gate capacitance under 100 pF of MIM keeps 93 % of
   its capacitance at 0.78 V at ss_cold (an AC run of the device), but its
@@ -770,6 +770,9 @@ Four failures came on the way, each from a stability or mixing run:
 - The steered loads at L of 4 um put a slow pole at cmc, and the CMFB margin
   fell to 41.5 degrees with the smaller Miller capacitors. At L of 2 um it is
   57 degrees or more.
+- A pair of one device each at w of 1120 um in 112 fingers found no model
+  bin in the kit ("could not find a valid modelname"), so attempt 1's wider
+  pair is two devices of 560 um (m = 2) a side.
 - With three quarters of each load fixed, the OTA latched at ss_cold with
   its inputs at 1.58 V: the anti-latch clamps carry at most the tail's
   108 uA there, under the 150 uA that the fixed loads sink. The fixed part
